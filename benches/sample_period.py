@@ -1,0 +1,103 @@
+"""One sample period on transistors against the model"""
+
+import sys
+
+import spice
+import characterise
+import converter_deck
+import measure
+
+sys.path.insert(0, str(spice.ROOT / "model"))
+from maazo import converter  # noqa: E402
+
+VIN = 1.1
+FINE_START = 11
+FINE_LENGTH = 9
+CORE = "xconverter.xcore"
+
+
+def fine_clock(conversion, step):
+    return FINE_START + FINE_LENGTH * conversion + step
+
+
+def measurements(period):
+    """Measure bits, residues and loop reads of the first sample period."""
+    start = lambda clock: converter_deck.clock_start(clock, 0, period)
+    top = f"v({CORE}.topp,{CORE}.topn)"
+    second = f"v({CORE}.second_p,{CORE}.second_n)"
+    lines = []
+    for bit in range(5):
+        lines.append(f"meas tran coarse{bit} find v(xconverter.coarse_up{bit}) at={start(FINE_START) - 2e-9:.4e}")
+    for conversion in range(4):
+        amplify = start(fine_clock(conversion, 6))
+        for bit in range(6):
+            lines.append(f"meas tran fine{conversion}_{bit} find v(xconverter.fine_up{bit}) at={amplify + 2e-9:.4e}")
+        lines.append(f"meas tran residue{conversion} find {top} at={amplify - 1e-9:.4e}")
+        lines.append(f"meas tran held{conversion} find {top} at={start(fine_clock(conversion, 0)) - 1e-9:.4e}")
+        lines.append(f"meas tran read{conversion} find {second} at={start(fine_clock(conversion, 9)) - 1e-9:.4e}")
+    stop = start(fine_clock(3, 9)) + period
+    saves = [f"v({CORE}.{node})" for node in ("topp", "topn", "second_p", "second_n")]
+    saves += [f"v(xconverter.coarse_up{bit})" for bit in range(5)]
+    saves += [f"v(xconverter.fine_up{bit})" for bit in range(6)]
+    return lines, stop, saves
+
+
+def main():
+    environment = spice.Environment()
+    period = 1 / environment.fclk
+    spice.logic_model()
+    spice.say(f"one sample period of {VIN:+.2f} V at {environment.corner}, {environment.temp:g} C")
+
+    # Start the transistor run
+    lines, stop, saves = measurements(period)
+    body = converter_deck.deck(VIN, period, stop, saves) + "\n".join(lines) + "\n.endc\n"
+    run = spice.start(environment, "sample_period_run", body)
+
+    # Characterise the blocks for the model meanwhile
+    parameters = characterise.parameters(environment)
+    spice.say(f"loop gain A {parameters.loop_gain:.3f} from the block benches")
+
+    names = [f"coarse{bit}" for bit in range(5)]
+    names += [f"{kind}{c}" for c in range(4) for kind in ("residue", "held", "read")]
+    names += [f"fine{c}_{bit}" for c in range(4) for bit in range(6)]
+    found = spice.finish(run, names)
+
+    # Compare estimates, coarse and fine, with the model
+    coarse = measure.code_from_levels([found[f"coarse{bit}"] for bit in range(5)], environment.vdd)
+    fine = [measure.code_from_levels([found[f"fine{c}_{bit}"] for bit in range(6)], environment.vdd)
+            for c in range(4)]
+    record = converter.convert(VIN, parameters)
+    model = [16 * record.coarse_codes[0] + code for code in record.fine_codes[:4]]
+    transistors = [16 * coarse + code for code in fine]
+    spice.say(f"transistor estimates {transistors}, model {model}")
+    print(f"coarse_code = {coarse}")
+    for c in range(4):
+        print(f"fine_code{c} = {fine[c]}")
+    print(f"fine_code_error = {measure.worst_difference(transistors, model)}")
+
+    # Measure the held residue's drift, input referred
+    drift = measure.drift(found["held0"], found["held3"], parameters.attenuation)
+    print(f"drift_mv = {drift * 1e3:.4f}")
+
+    # Check the loop path against the model from the measured residues
+    residues = [found[f"residue{c}"] for c in range(4)]
+    reads = [found[f"read{c}"] for c in range(4)]
+    predicted = predicted_reads(residues, parameters)
+    error = measure.relative_rms_error(reads, predicted)
+    spice.say("second-pair reads " + " ".join(f"{1e3 * v:.3f}" for v in reads) + " mV, model "
+              + " ".join(f"{1e3 * v:.3f}" for v in predicted) + " mV")
+    print(f"loop_read_error_pct = {100 * error:.2f}")
+
+
+def predicted_reads(residues, parameters):
+    """Run the loop filter's recurrence on measured top-plate residues."""
+    state = converter.LoopState()
+    return [converter.advance_loop(state, residue, parameters) for residue in residues]
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.BenchError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,118 @@
+"""Bench plumbing for command benches"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or left a figure unmeasured."""
+
+
+def say(message):
+    print(f"[{pathlib.Path(sys.argv[0]).stem}] {message}", flush=True)
+
+
+class Environment:
+    """The corner that signoff hands a command bench."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.header = pathlib.Path(environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(environ["SIGNOFF_NETLIST"])
+            self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
+            self.corner = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.fclk = float(environ.get("SIGNOFF_FCLK") or 20e6)
+        except KeyError as missing:
+            raise BenchError(f"not run by signoff: {missing.args[0]} is unset") from None
+        except ValueError as error:
+            raise BenchError(f"unreadable corner setting: {error}") from None
+        self.environ = environ
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+
+    def parameter(self, name, default=None):
+        value = self.environ.get(f"SIGNOFF_{name.upper()}")
+        if value in (None, ""):
+            if default is None:
+                raise BenchError(f"the row sets no {name}")
+            return default
+        return float(value)
+
+
+def project_deck_body(path):
+    """Return a project deck without its title and .end, with $ROOT filled in."""
+    lines = (ROOT / path).read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join(body).replace("$ROOT", str(ROOT))
+
+
+def start(environment, name, body, header=None, parameters=None):
+    """Write a deck around body and start ngspice on it in the background."""
+    header = header or environment.header
+    deck = environment.folder / f"{name}.sp"
+    log = environment.folder / f"{name}.log"
+    overrides = "\n".join(f".param {key}={value}" for key, value in (parameters or {}).items())
+    deck.write_text(
+        f"* {name}\n.include {header}\n.include {environment.netlist}\n"
+        f"{body.replace('$ROOT', str(ROOT))}\n{overrides}\n.end\n")
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=environment.folder,
+                                   stdout=output, stderr=subprocess.STDOUT)
+    return process, deck, log
+
+
+def finish(run, expect=()):
+    """Wait for a run and return its figures."""
+    process, deck, log = run
+    process.wait()
+    if process.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {process.returncode}); see {log}")
+    return figures(log.read_text(), expect, log)
+
+
+def run(environment, name, body, header=None, parameters=None, expect=()):
+    """Run ngspice on a deck around body and return its figures."""
+    return finish(start(environment, name, body, header, parameters), expect)
+
+
+def figures(text, expect=(), log="the log"):
+    """Collect name = number lines; a failed measure or a missing name is an error."""
+    found = {}
+    for line in text.splitlines():
+        if re.search(r"\bmeas\w*\b.*\bfailed\b|^\s*Error\b|simulation\(s\) aborted|doAnalyses: TRAN", line, re.I):
+            raise BenchError(f"{line.strip()} ({log})")
+        match = MEASURE.match(line) or FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in expect if name.lower() not in found]
+    if missing:
+        raise BenchError(f"unmeasured: {', '.join(missing)} ({log})")
+    return found
+
+
+def header_at(environment, temp, vdd):
+    """Copy the corner's header at another temperature and supply."""
+    text = environment.header.read_text()
+    text = re.sub(r"^\.temp\s+\S+", f".temp {temp}", text, flags=re.M)
+    text = re.sub(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd}", text, flags=re.M)
+    path = environment.folder / f"header_{temp:g}C_{vdd:g}V.spice"
+    path.write_text(text)
+    return path
+
+
+def logic_model():
+    """The compiled control logic that d_cosim loads."""
+    path = ROOT / "build" / "logic" / "maazo_cosim.vvp"
+    if not path.is_file():
+        raise BenchError(f"missing {path}: run make logic first")
+    return path

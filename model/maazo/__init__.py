@@ -1,0 +1,1 @@
+"""Maazo behavioural model"""
