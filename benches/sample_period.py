@@ -23,18 +23,22 @@ def fine_clock(conversion, step):
 def measurements(period):
     """Measure bits, residues and loop reads of the first sample period."""
     start = lambda clock: converter_deck.clock_start(clock, 0, period)
-    top = f"v({CORE}.topp,{CORE}.topn)"
-    second = f"v({CORE}.second_p,{CORE}.second_n)"
     lines = []
+
+    # Measure both sides; a two-node voltage needs saved vectors that meas cannot make
+    def difference(name, positive, negative, when):
+        lines.append(f"meas tran {name}_p find v({CORE}.{positive}) at={when:.4e}")
+        lines.append(f"meas tran {name}_n find v({CORE}.{negative}) at={when:.4e}")
+
     for bit in range(5):
         lines.append(f"meas tran coarse{bit} find v(xconverter.coarse_up{bit}) at={start(FINE_START) - 2e-9:.4e}")
     for conversion in range(4):
         amplify = start(fine_clock(conversion, 6))
         for bit in range(6):
             lines.append(f"meas tran fine{conversion}_{bit} find v(xconverter.fine_up{bit}) at={amplify + 2e-9:.4e}")
-        lines.append(f"meas tran residue{conversion} find {top} at={amplify - 1e-9:.4e}")
-        lines.append(f"meas tran held{conversion} find {top} at={start(fine_clock(conversion, 0)) - 1e-9:.4e}")
-        lines.append(f"meas tran read{conversion} find {second} at={start(fine_clock(conversion, 9)) - 1e-9:.4e}")
+        difference(f"residue{conversion}", "topp", "topn", amplify - 1e-9)
+        difference(f"held{conversion}", "topp", "topn", start(fine_clock(conversion, 0)) - 1e-9)
+        difference(f"read{conversion}", "second_p", "second_n", start(fine_clock(conversion, 9)) - 1e-9)
     stop = start(fine_clock(3, 9)) + period
     saves = [f"v({CORE}.{node})" for node in ("topp", "topn", "second_p", "second_n")]
     saves += [f"v(xconverter.coarse_up{bit})" for bit in range(5)]
@@ -58,9 +62,12 @@ def main():
     spice.say(f"loop gain A {parameters.loop_gain:.3f} from the block benches")
 
     names = [f"coarse{bit}" for bit in range(5)]
-    names += [f"{kind}{c}" for c in range(4) for kind in ("residue", "held", "read")]
+    names += [f"{kind}{c}_{side}" for c in range(4) for kind in ("residue", "held", "read") for side in "pn"]
     names += [f"fine{c}_{bit}" for c in range(4) for bit in range(6)]
     found = spice.finish(run, names)
+    for c in range(4):
+        for kind in ("residue", "held", "read"):
+            found[f"{kind}{c}"] = found[f"{kind}{c}_p"] - found[f"{kind}{c}_n"]
 
     # Compare estimates, coarse and fine, with the model
     coarse = measure.code_from_levels([found[f"coarse{bit}"] for bit in range(5)], environment.vdd)

@@ -56,6 +56,18 @@ def project_deck_body(path):
     return "\n".join(body).replace("$ROOT", str(ROOT))
 
 
+def expand(text):
+    """Inline the project's own includes and fill in $ROOT, as signoff does for decks."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.I)
+        if match:
+            lines.append(expand((ROOT / match.group(1)).read_text()))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
 def start(environment, name, body, header=None, parameters=None):
     """Write a deck around body and start ngspice on it in the background."""
     header = header or environment.header
@@ -64,7 +76,7 @@ def start(environment, name, body, header=None, parameters=None):
     overrides = "\n".join(f".param {key}={value}" for key, value in (parameters or {}).items())
     deck.write_text(
         f"* {name}\n.include {header}\n.include {environment.netlist}\n"
-        f"{body.replace('$ROOT', str(ROOT))}\n{overrides}\n.end\n")
+        f"{expand(body)}\n{overrides}\n.end\n")
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=environment.folder,
                                    stdout=output, stderr=subprocess.STDOUT)

@@ -1,0 +1,109 @@
+Maazo CDAC settling bench
+
+* Supply and references through 50 ohm
+Vsupply vdd 0 {vdd}
+Vrefp_source vrefp_source 0 1.4
+Vrefn_source vrefn_source 0 0.2
+Vcm_source vcm_source 0 0.8
+Rrefp vrefp_source vrefp 50
+Rrefn vrefn_source vrefn 50
+Rcm vcm_source vcm 50
+
+* Input of +1.1 V through 500 ohm
+Vinp_source vinp_source 0 1.35
+Vinn_source vinn_source 0 0.25
+Rinp vinp_source vinp 500
+Rinn vinn_source vinn 500
+
+* Timing: track opens at tstart, top plates open after track_time, bottom plates half a clock later
+.param tstart=100n track_time=250n hold_time=50n
+.param track_end={tstart+track_time+25n}
+.param move_time={track_end+hold_time}
+.param stop_time={move_time+400n}
+
+* Controls with 200 ps edges
+* Start from the far state of a previous conversion, every coarse bit of the p side lowered.
+Vtrack track 0 pwl(0 0 {tstart} 0 {tstart+200p} {vdd} {track_end} {vdd} {track_end+200p} 0)
+Vtop_reset top_reset 0 pwl(0 0 {tstart} 0 {tstart+200p} {vdd} {tstart+track_time} {vdd} {tstart+track_time+200p} 0)
+Vdown down 0 pwl(0 {vdd} {tstart} {vdd} {tstart+200p} 0)
+Vup4 up4 0 pwl(0 0 {move_time} 0 {move_time+200p} {vdd})
+
+* Boosters
+Xbootstrap_p vinp gatep track vdd 0 maazo_bootstrap
+Xbootstrap_n vinn gaten track vdd 0 maazo_bootstrap
+
+* CDAC sides, raise = up on the p side and raise = down on the n side
+Xcdac_p topp vinp gatep track top_reset up4 0 0 0 0 down down down down down
++ 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vrefn vcm vdd 0 maazo_cdac_side
+Xcdac_n topn vinn gaten track top_reset down down down down down up4 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vrefn vcm vdd 0 maazo_cdac_side
+
+* Next stage: comparator idle, FIA input gates as an estimate
+Xcomparator 0 topp topn vcm vcm outp outn vdd 0 maazo_comparator
+Cfia_p topp 0 20f
+Cfia_n topn 0 20f
+
+* Unit capacitor for the absolute value of C1
+Vramp ramp 0 pwl(0 0 20n 0 30n 1)
+XCunit ramp 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+.option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-15
+
+.control
+save v(topp) v(topn) v(vinp) v(vinn) v(gatep) v(gaten) i(Vramp)
+
+echo "cdac_settle: normal track"
+tran 1n 825n
+
+* Form the differential signals
+let top_difference = v(topp) - v(topn)
+let input_difference = v(vinp) - v(vinn)
+let overdrive_p = v(gatep) - v(vinp)
+let overdrive_n = v(gaten) - v(vinn)
+
+* Measure the unit capacitor from its ramp current
+meas tran unit_current avg i(Vramp) from=22n to=28n
+let c1_ff = abs(unit_current) / 1e8 * 1e15
+
+* Sample, settle after the MSB move, and booster overdrive
+* Times follow the parameters: top plates open at 350 ns, bottom plates at 375 ns, the MSB moves at 425 ns.
+meas tran sampled_normal find top_difference at=420n
+meas tran step_25 find top_difference at=450n
+meas tran step_12 find top_difference at=437.5n
+meas tran step_final find top_difference at=824n
+meas tran vgs_low_p min overdrive_p from=110n to=370n
+meas tran vgs_low_n min overdrive_n from=110n to=370n
+let settle_error_mv = abs(step_25 - step_final) * 1000
+let settle_error_fast_mv = abs(step_12 - step_final) * 1000
+let msb_step_v = step_final - sampled_normal
+let booster_vgs_min = min(vgs_low_p, vgs_low_n)
+print settle_error_mv settle_error_fast_mv booster_vgs_min c1_ff msb_step_v
+
+* Keep what the second run needs
+set sampled_normal_value = "$&sampled_normal"
+set c1_value = "$&c1_ff"
+
+echo "cdac_settle: long track for the ideal sample"
+alterparam track_time=2u
+alterparam hold_time=1u
+reset
+tran 1n 3.52u
+
+let top_difference = v(topp) - v(topn)
+let input_difference = v(vinp) - v(vinn)
+
+* Compare the sample 45 ns after the bottom plates open
+* Times follow the parameters: top plates open at 2100 ns, bottom plates at 2125 ns, the MSB moves at 3125 ns.
+meas tran sampled_long find top_difference at=2170n
+meas tran open_long find top_difference at=2099n
+meas tran input_long find input_difference at=2099n
+meas tran settled_long find top_difference at=2525n
+meas tran droop_late find top_difference at=3120n
+let sampled_step = settled_long - open_long
+let track_error_mv = abs($sampled_normal_value - sampled_long) * 1000 * input_long / abs(sampled_step)
+let top_parasitic_ff = $c1_value * (32 * input_long / abs(sampled_step) - 35)
+let top_droop_mv = abs(droop_late - settled_long) * 1000
+
+print track_error_mv top_parasitic_ff top_droop_mv
+.endc
+.end
