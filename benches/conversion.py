@@ -28,13 +28,13 @@ def measurements(period, conversions):
     return lines, stop, end - start
 
 
-def start(environment, inputs, name):
+def start(environment, inputs, name, trim):
     """Start the transistor run of one conversion for each input, from reset."""
     period = 1 / environment.fclk
     lines, stop, window = measurements(period, len(inputs))
     saves = ["v(valid)", "i(Vdd)"] + [f"v(code{bit})" for bit in range(12)]
     saves += [f"i({source})" for source in REFERENCES.values()]
-    body = converter_deck.deck(inputs, period, stop, saves) + "\n".join(lines) + "\n.endc\n"
+    body = converter_deck.deck(inputs, period, stop, saves, trim) + "\n".join(lines) + "\n.endc\n"
     return spice.start(environment, name, body), window
 
 
@@ -56,10 +56,11 @@ def main():
     vin = environment.parameter("vin")
     spice.logic_model()
     spice.say(f"converting {vin:+.4f} V at {environment.corner}, {environment.fclk / 1e6:g} MHz")
-    run = start(environment, [vin], "conversion_run")
+    trim = characterise.trim_code(environment)
+    run = start(environment, [vin], "conversion_run", trim)
 
     # Characterise the blocks for the model meanwhile
-    parameters = characterise.parameters(environment)
+    parameters = characterise.parameters(environment, trim)
     spice.say(f"loop gain A {parameters.loop_gain:.3f} from the block benches")
     record = converter.convert(vin, parameters)
 
@@ -70,8 +71,10 @@ def main():
     print(f"code_error = {abs(code - record.code)}")
     print(f"analog_power_uw = {analog * 1e6:.3f}")
     print(f"reference_power_uw = {reference * 1e6:.3f}")
-    print(f"power_uw = {(analog + reference) * 1e6:.3f}")
-    spice.say("the control logic's share is not counted: it draws no current in ngspice")
+
+    # Leave power_uw unprinted until the logic's share is counted: it draws no current in ngspice
+    spice.say(f"analog and reference power {(analog + reference) * 1e6:.1f} uW; "
+              "power_uw waits for the control logic's share")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """Converter bench deck"""
 
 RESET_CLOCKS = 4
-TRIM_CODE = 4
 
 
 def clock_start(clock, sample, period):
@@ -21,7 +20,7 @@ def input_source(name, sign, inputs, period):
     return f"{name} {name.lower()}_node 0 pwl({' '.join(points)})"
 
 
-def deck(inputs, period, stop, saves, trim_code=TRIM_CODE, options="", step=0.5e-9):
+def deck(inputs, period, stop, saves, trim_code, options="", step=0.5e-9):
     """Return the body of a deck that runs the whole converter from reset, one input a conversion."""
     inputs = list(inputs) if isinstance(inputs, (list, tuple)) else [inputs]
     trims = "\n".join(

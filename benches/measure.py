@@ -53,3 +53,17 @@ def power(supply_current, vdd, reference_charges, window, reference_volts=1.8):
     analog = -supply_current * vdd
     reference = sum(abs(charge) for charge in reference_charges) * reference_volts / window
     return analog, reference
+
+
+def line_fit(inputs, outputs):
+    """Least-squares slope and intercept of outputs against inputs."""
+    if len(inputs) != len(outputs) or len(inputs) < 2:
+        raise MeasureError(f"cannot fit {len(outputs)} values against {len(inputs)}")
+    count = len(inputs)
+    mean_in = sum(inputs) / count
+    mean_out = sum(outputs) / count
+    spread = sum((x - mean_in) ** 2 for x in inputs)
+    if spread <= 0:
+        raise MeasureError("the inputs do not vary, so no slope can be fitted")
+    slope = sum((x - mean_in) * (y - mean_out) for x, y in zip(inputs, outputs)) / spread
+    return slope, mean_out - slope * mean_in

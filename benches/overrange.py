@@ -17,8 +17,9 @@ def main():
     environment = spice.Environment()
     spice.logic_model()
     spice.say(f"converting {INPUTS[0]:+.4f} V, then {INPUTS[1]:+.4f} V, at {environment.corner}")
-    run = conversion.start(environment, list(INPUTS), "overrange_run")
-    parameters = characterise.parameters(environment)
+    trim = characterise.trim_code(environment)
+    run = conversion.start(environment, list(INPUTS), "overrange_run", trim)
+    parameters = characterise.parameters(environment, trim)
     expected = converter.convert(INPUTS[1], parameters).code
     codes, _, _ = conversion.finish(environment, run, len(INPUTS))
     print(f"overrange_code = {codes[0]}")

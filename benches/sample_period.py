@@ -14,6 +14,7 @@ VIN = 1.1
 FINE_START = 11
 FINE_LENGTH = 9
 CORE = "xconverter.xcore"
+KINDS = ("residue", "load", "held", "pair", "read")
 
 
 def fine_clock(conversion, step):
@@ -37,10 +38,12 @@ def measurements(period):
         for bit in range(6):
             lines.append(f"meas tran fine{conversion}_{bit} find v(xconverter.fine_up{bit}) at={amplify + 2e-9:.4e}")
         difference(f"residue{conversion}", "topp", "topn", amplify - 1e-9)
+        difference(f"load{conversion}", "fia_outn", "fia_outp", start(fine_clock(conversion, 7)) - 0.5e-9)
         difference(f"held{conversion}", "topp", "topn", start(fine_clock(conversion, 0)) - 1e-9)
+        difference(f"pair{conversion}", "second_p", "second_n", start(fine_clock(conversion, 0)) - 1e-9)
         difference(f"read{conversion}", "second_p", "second_n", start(fine_clock(conversion, 9)) - 1e-9)
     stop = start(fine_clock(3, 9)) + period
-    saves = [f"v({CORE}.{node})" for node in ("topp", "topn", "second_p", "second_n")]
+    saves = [f"v({CORE}.{node})" for node in ("topp", "topn", "fia_outp", "fia_outn", "second_p", "second_n")]
     saves += [f"v(xconverter.coarse_up{bit})" for bit in range(5)]
     saves += [f"v(xconverter.fine_up{bit})" for bit in range(6)]
     return lines, stop, saves
@@ -54,52 +57,65 @@ def main():
 
     # Start the transistor run
     lines, stop, saves = measurements(period)
-    body = converter_deck.deck(VIN, period, stop, saves) + "\n".join(lines) + "\n.endc\n"
+    trim = characterise.trim_code(environment)
+    body = converter_deck.deck(VIN, period, stop, saves, trim) + "\n".join(lines) + "\n.endc\n"
     run = spice.start(environment, "sample_period_run", body)
 
     # Characterise the blocks for the model meanwhile
-    parameters = characterise.parameters(environment)
+    parameters = characterise.parameters(environment, trim)
     spice.say(f"loop gain A {parameters.loop_gain:.3f} from the block benches")
 
     names = [f"coarse{bit}" for bit in range(5)]
-    names += [f"{kind}{c}_{side}" for c in range(4) for kind in ("residue", "held", "read") for side in "pn"]
+    names += [f"{kind}{c}_{side}" for c in range(4) for kind in KINDS for side in "pn"]
     names += [f"fine{c}_{bit}" for c in range(4) for bit in range(6)]
     found = spice.finish(run, names)
     for c in range(4):
-        for kind in ("residue", "held", "read"):
+        for kind in KINDS:
             found[f"{kind}{c}"] = found[f"{kind}{c}_p"] - found[f"{kind}{c}_n"]
 
-    # Compare estimates, coarse and fine, with the model
+    # Compare each fine search with the model's, from the same held residue and loop read
     coarse = measure.code_from_levels([found[f"coarse{bit}"] for bit in range(5)], environment.vdd)
     fine = [measure.code_from_levels([found[f"fine{c}_{bit}"] for bit in range(6)], environment.vdd)
             for c in range(4)]
-    record = converter.convert(VIN, parameters)
-    model = [16 * record.coarse_codes[0] + code for code in record.fine_codes[:4]]
-    transistors = [16 * coarse + code for code in fine]
-    spice.say(f"transistor estimates {transistors}, model {model}")
+    model = [converter.fine_search(found[f"held{c}"], found[f"pair{c}"], parameters) for c in range(4)]
+    spice.say(f"coarse code {coarse}; fine codes {fine} on transistors, {model} on the model")
     print(f"coarse_code = {coarse}")
     for c in range(4):
         print(f"fine_code{c} = {fine[c]}")
-    print(f"fine_code_error = {measure.worst_difference(transistors, model)}")
+    print(f"fine_code_error = {measure.worst_difference(fine, model)}")
+
+    # Compare the free-running model too, whose loop may part from the circuit's by a code
+    record = converter.convert(VIN, parameters)
+    free = [16 * record.coarse_codes[0] + code for code in record.fine_codes[:4]]
+    print(f"free_running_error = {measure.worst_difference([16 * coarse + code for code in fine], free)}")
 
     # Measure the held residue's drift, input referred
     drift = measure.drift(found["held0"], found["held3"], parameters.attenuation)
     print(f"drift_mv = {drift * 1e3:.4f}")
 
-    # Check the loop path against the model from the measured residues
+    # Check the loop path against the model from the FIA's measured load voltages
+    # The loads, not the residues, drive the check, because a residue of a few tenths of a millivolt
+    # sits near the FIA's own offset; the FIA's gain in the loop is fitted from both instead.
     residues = [found[f"residue{c}"] for c in range(4)]
+    loads = [found[f"load{c}"] for c in range(4)]
     reads = [found[f"read{c}"] for c in range(4)]
-    predicted = predicted_reads(residues, parameters)
+    predicted = predicted_reads(loads, parameters)
     error = measure.relative_rms_error(reads, predicted)
+    try:
+        gain, offset = measure.line_fit(residues, loads)
+        spice.say(f"FIA in the loop: gain {gain:.3f}, output offset {offset * 1e3:.3f} mV")
+        print(f"loop_fia_gain = {gain:.4f}")
+    except measure.MeasureError as error:
+        spice.say(f"FIA gain in the loop not fitted: {error}")
     spice.say("second-pair reads " + " ".join(f"{1e3 * v:.3f}" for v in reads) + " mV, model "
               + " ".join(f"{1e3 * v:.3f}" for v in predicted) + " mV")
     print(f"loop_read_error_pct = {100 * error:.2f}")
 
 
-def predicted_reads(residues, parameters):
-    """Run the loop filter's recurrence on measured top-plate residues."""
+def predicted_reads(loads, parameters):
+    """Run the loop filter's recurrence on the measured load voltages."""
     state = converter.LoopState()
-    return [converter.advance_loop(state, residue, parameters) for residue in residues]
+    return [converter.share_and_read(state, load, parameters) for load in loads]
 
 
 if __name__ == "__main__":

@@ -49,10 +49,17 @@ class Environment:
         return float(value)
 
 
-def project_deck_body(path):
-    """Return a project deck without its title and .end, with $ROOT filled in."""
+def project_deck_body(path, stop_at=None):
+    """Return a project deck without its title and .end, with $ROOT filled in.
+
+    With stop_at, the control section ends before the first line that starts with it."""
     lines = (ROOT / path).read_text().splitlines()
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    if stop_at is not None:
+        cut = next((i for i, line in enumerate(body) if line.startswith(stop_at)), None)
+        if cut is None:
+            raise BenchError(f"{path} has no line that starts with {stop_at!r}")
+        body = body[:cut] + [".endc"]
     return "\n".join(body).replace("$ROOT", str(ROOT))
 
 

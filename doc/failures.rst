@@ -26,3 +26,30 @@ d_cosim hung on a wide output port
 
 A 0.1 ns print step made every transient slow
    ngspice caps its largest time step at the print step, so the CDAC bench took 6 minutes a corner. A 1 ns print step gives the same figures in about 40 s, and the converter benches use 0.5 ns.
+
+Comparator and buffer
+---------------------
+
+The NAND output latch biased small decisions
+   The NAND latch loaded the two latch nodes differently depending on the last decision, so 0.5 mV inputs always resolved one way. An inverter on each latch node now drives a NOR latch.
+
+Latch devices added to the offset
+   Minimum-length latch devices added about 5 mV to the offset. Latch nfets of 2/0.3 um and pfets of 1/0.3 um bring sigma from 6.9 to 6.0 mV for 12 % more energy.
+
+The second pair's weight is not its width ratio alone
+   The buffer's far plates float while the comparator decides, and at each strobe the second pair draws its channel charge from them. Their common mode drops by about 45 mV and the pair's drive falls by a third. A 4/5 area ratio gives an effective weight of 0.49 to 0.55 over every corner and temperature, which the model takes from the comparator bench.
+
+The buffer's shunt sat in triode
+   A 1/2 um shunt put the output near 1.4 V and pushed the bias device into triode, for a gain of 0.79 to 0.88. The follower is now 24/1 um in weak inversion and the shunt 8/1 um.
+
+The follower loop had about 10 degrees of phase margin
+   A 312 fF capacitor at the shunt gate now gives 66 degrees or more at every corner and temperature.
+
+Kickback moved the held loop read
+   With a floating near plate, the second pair's gate charge moved the held difference by 11 %. 200 fF hold capacitors on the near plates, with half-size dummy switches against the level-dependent injection, leave about 2 % over six strobes, which the path gain includes.
+
+The hold switch leaked and the far-plate reset was weak
+   At ff_hot and 105 C the hold switch leaked, and at ss_cold the far-plate reset left 0.9 mV. The hold pfet is now at L = 0.5 um and the reset switch is a 3 um lvt device.
+
+The buffer drew 16.5 uW against 9 uW
+   At 22 uA a side the buffer missed its budget. A 2/1 um bias device sets about 11 uA a side.

@@ -68,3 +68,15 @@ def test_figures_fail_on_a_failed_measure_or_a_missing_name():
         spice.figures("a = 1\n", ["a", "b"])
     with pytest.raises(spice.BenchError):
         spice.figures("Error: measure  tvalid  (WHEN) : out of interval\n")
+
+
+def test_line_fit_finds_slope_and_offset():
+    slope, offset = measure.line_fit([-1e-3, 1e-3, 3e-3], [-8e-3 + 2e-3, 8e-3 + 2e-3, 24e-3 + 2e-3])
+    assert slope == pytest.approx(8.0)
+    assert offset == pytest.approx(2e-3)
+    slope, _ = measure.line_fit([3e-3, 1e-3, -1e-3], [-24e-3, -8e-3, 8e-3])
+    assert slope == pytest.approx(-8.0)
+    with pytest.raises(measure.MeasureError):
+        measure.line_fit([1e-3, 1e-3], [1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.line_fit([1e-3], [1.0])

@@ -45,13 +45,26 @@ def search(start, steps, attenuation, second_pair, parameters):
 
 def advance_loop(state, residue, parameters):
     """Amplify the residue, share it into both integrators and read them; return the read."""
+    return share_and_read(state, parameters.fia_gain * residue, parameters)
+
+
+def share_and_read(state, load, parameters):
+    """Share the FIA's load voltage into both integrators and read them; return the read."""
     state.integrator1 = (parameters.integrator1_keep * state.integrator1
-                         + parameters.integrator1_take * parameters.fia_gain * residue)
+                         + parameters.integrator1_take * load)
     state.integrator2 = (parameters.integrator2_keep * state.integrator2
                          + parameters.integrator2_take * state.integrator1)
-    state.read = parameters.buffer_gain * (parameters.read_gain1 * state.integrator1
-                                           + parameters.read_gain2 * state.integrator2)
+    filter_output = parameters.read_gain1 * state.integrator1 + parameters.read_gain2 * state.integrator2
+    state.integrator1 -= parameters.read_loss1 * filter_output
+    state.integrator2 -= parameters.read_loss2 * filter_output
+    state.read = parameters.buffer_gain * filter_output
     return state.read
+
+
+def fine_search(held, second_pair, parameters):
+    """Return the fine code that the SAR finds from a held top-plate residue and loop read."""
+    bits, _ = search(held, FINE_STEPS, parameters.attenuation, second_pair, parameters)
+    return bits_to_code(bits)
 
 
 def bits_to_code(bits):

@@ -22,6 +22,8 @@ class Parameters:
     integrator2_take: float          # b2
     read_gain1: float                # share of s1 in the read
     read_gain2: float                # share of s2 in the read
+    read_loss1: float = 0.0          # s1 lost to the read load, per volt read
+    read_loss2: float = 0.0          # s2 lost to the read load, per volt read
     comparator_offset: float = 0.0   # at the top plates, V
 
     @property
@@ -48,6 +50,8 @@ RANGES = {
     "integrator2_take": (0.0, 1.0),
     "read_gain1": (0.0, 2.0),
     "read_gain2": (0.0, 2.0),
+    "read_loss1": (0.0, 1.0),
+    "read_loss2": (0.0, 1.0),
     "comparator_offset": (-0.1, 0.1),
 }
 

@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""FIA trim search at 27 C and gain error at the corner."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+TARGET = 8.0
+CODES = range(8)
+
+# Two passes five clocks apart, +2.5 mV then -2.5 mV on the top plates, so the gain is free of offset.
+BENCH = """\
+* Supplies and references
+Vsupply vdd 0 {{vdd}}
+Vrefp_source vrefp_source 0 1.4
+Vrefn_source vrefn_source 0 0.2
+Vcm_source vcm_source 0 0.8
+Rrefp vrefp_source vrefp 50
+Rrefn vrefn_source vrefn 50
+Rcm vcm_source vcm 50
+
+* Controls
+Vbias bias 0 pulse({{vdd}} 0 250n 0.2n 0.2n 1 2)
+Vtop_reset top_reset 0 pulse({{vdd}} 0 250n 0.2n 0.2n 1 2)
+Vclear clear 0 pulse({{vdd}} 0 250n 0.2n 0.2n 1 2)
+Vamplify amplify 0 pulse(0 {{vdd}} 300n 0.2n 0.2n 49.8n 250n)
+Vreset reset 0 pulse({{vdd}} 0 300n 0.2n 0.2n 99.8n 250n)
+Vzero zero 0 pulse(0 {{vdd}} 300n 0.2n 0.2n 99.8n 250n)
+Vshare1 share1 0 pulse(0 {{vdd}} 350n 0.2n 0.2n 24.8n 250n)
+Vshare2 share2 0 pulse(0 {{vdd}} 375n 0.2n 0.2n 24.8n 250n)
+Vread read 0 pulse(0 {{vdd}} 400n 0.2n 0.2n 24.8n 250n)
+Vtrim2 trim2 0 {trim2}
+Vtrim1 trim1 0 {trim1}
+Vtrim0 trim0 0 {trim0}
+
+* Top plates of 4.6 pF, moved from their lower plates
+Vlower_p lower_p 0 pwl(0 0.8 260n 0.8 260.2n 0.80125 450n 0.80125 450.2n 0.79875)
+Vlower_n lower_n 0 pwl(0 0.8 260n 0.8 260.2n 0.79875 450n 0.79875 450.2n 0.80125)
+Ctop_p topp lower_p 4.6p
+Ctop_n topn lower_n 4.6p
+XMtop_reset_p topp top_reset vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtop_reset_n topn top_reset vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Amplifier with its load, outputs crossed into the filter
+Xfia topp topn outp outn amplify reset bias trim2 trim1 trim0 vrefp vrefn vcm vdd 0 maazo_fia
+Xfilter outn outp filterp filtern share1 share2 read zero clear vrefn vcm vdd 0 maazo_loop_filter
+
+.control
+save v(topp) v(topn) v(outp) v(outn) v(xfilter.transfer_p) v(xfilter.transfer_n)
+tran 0.1n 610n
+let top_diff = v(topp) - v(topn)
+let load = v(outn) - v(xfilter.transfer_p) - v(outp) + v(xfilter.transfer_n)
+meas tran top_first find top_diff at=299n
+meas tran top_second find top_diff at=549n
+meas tran load_first find load at=349.9n
+meas tran load_second find load at=599.9n
+let gain = (load_first - load_second)/(top_first - top_second)
+print gain
+.endc
+.end
+"""
+
+
+def fail(message):
+    print(f"fia_trim: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def room_header(text):
+    """The corner's header with its temperature and supply set to 27 C and 1.8 V."""
+    text, temps = re.subn(r"(?im)^\.temp\s+\S+\s*$", ".temp 27", text)
+    text, supplies = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$", ".param vdd=1.8", text)
+    if temps != 1 or supplies != 1:
+        fail(f"the header has {temps} .temp and {supplies} vdd lines, expected one of each")
+    return text
+
+
+def simulate(folder, header, netlist, code, label):
+    """Run one deck at one trim code and return its gain."""
+    levels = {f"trim{bit}": "{vdd}" if code >> bit & 1 else "0" for bit in range(3)}
+    name = f"fia_trim_{label}_code{code}"
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"FIA trim {label} code {code}\n.include \"{header}\"\n.include \"{netlist}\"\n" + BENCH.format(**levels))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = [line for line in log.splitlines() if re.search(r"(?i)^\s*error|failed!|timestep too small|aborted", line)]
+    if done.returncode != 0 or problems:
+        fail(f"{name} failed: {(problems or ['ngspice exit code %d' % done.returncode])[0].strip()}")
+    found = re.findall(r"(?m)^gain\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        fail(f"{name} printed no gain")
+    try:
+        gain = float(found[0])
+    except ValueError:
+        fail(f"{name} printed a gain that is not a number: {found[0]}")
+    if not math.isfinite(gain) or gain <= 0:
+        fail(f"{name} gave an impossible gain {gain}")
+    print(f"fia_trim: {label} code {code} gives gain {gain:.4f}", flush=True)
+    return gain
+
+
+def search(gain_at):
+    """The code whose gain is closest to the target, found by bisection on a gain that rises with the code."""
+    low, high = min(CODES), max(CODES)
+    while low < high:
+        middle = (low + high) // 2
+        if gain_at(middle) >= TARGET:
+            high = middle
+        else:
+            low = middle + 1
+    candidates = [code for code in (low - 1, low) if code in CODES]
+    return min(candidates, key=lambda code: abs(gain_at(code) - TARGET))
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            fail(f"${name} is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    corner_header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    for path in (folder, netlist, corner_header):
+        if not path.exists():
+            fail(f"{path} does not exist")
+    print(f"fia_trim: corner {os.environ.get('SIGNOFF_CORNER', '?')} at {os.environ.get('SIGNOFF_TEMP', '?')} C", flush=True)
+
+    # Search the code at 27 C and 1.8 V for this process
+    room = folder / "fia_trim_room_header.spice"
+    room.write_text(room_header(corner_header.read_text()))
+    gains = {}
+
+    def gain_at(code):
+        if code not in gains:
+            gains[code] = simulate(folder, room, netlist, code, "room")
+        return gains[code]
+
+    code = search(gain_at)
+    ordered = [gains[key] for key in sorted(gains)]
+    if ordered != sorted(ordered):
+        fail(f"the gain does not rise with the trim code: {gains}")
+
+    # Run that code at the corner's own temperature and supply
+    corner_gain = simulate(folder, corner_header, netlist, code, "corner")
+    error = 100 * abs(corner_gain / gains[code] - 1)
+    print(f"trim_code = {code}")
+    print(f"gain_27c = {gains[code]:.5g}")
+    print(f"gain_corner = {corner_gain:.5g}")
+    print(f"gain_error_pct = {error:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,145 @@
+* Maazo floating inverter amplifier
+.subckt maazo_fia inp inn outp outn amplify reset bias trim2 trim1 trim0 vrefp vrefn vcm vdd vss
+
+* Delay the rising edge of amplify
+XMamplify_invert_p amplify_b amplify vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
+XMamplify_invert_n amplify_b amplify vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+XMamplify_slow1_p amplify_late amplify_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
+XMamplify_slow1_n amplify_late amplify_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
+XMamplify_slow2_p amplify_late_b amplify_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
+XMamplify_slow2_n amplify_late_b amplify_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
+
+* Gate amplify so it rises late and falls early
+XMamplify_gate_pa amplify_gate_stack amplify_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68u: two pfets in series
+XMamplify_gate_pb amplify_gate amplify_late_b amplify_gate_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68u: two pfets in series
+XMamplify_gate_na amplify_gate amplify_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+XMamplify_gate_nb amplify_gate amplify_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+XMamplify_driveb_p amplify_on_b amplify_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u: drives the upper connect switch
+XMamplify_driveb_n amplify_on_b amplify_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: drives the upper connect switch
+XMamplify_drive_p amplify_on amplify_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u: drives the lower connect switch
+XMamplify_drive_n amplify_on amplify_on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: drives the lower connect switch
+
+* Gate the complement so it rises late and falls early
+XMamplify_slow3_p amplify_later amplify_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
+XMamplify_slow3_n amplify_later amplify_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
+XMamplify_offgate_pa amplify_offgate_stack amplify vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68u: two pfets in series
+XMamplify_offgate_pb amplify_offgate amplify_later amplify_offgate_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68u: two pfets in series
+XMamplify_offgate_na amplify_offgate amplify vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+XMamplify_offgate_nb amplify_offgate amplify_later vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+XMamplify_offdriveb_p amplify_off_b amplify_offgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: drives two small switches
+XMamplify_offdriveb_n amplify_off_b amplify_offgate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5u: drives two small switches
+XMamplify_offdrive_p amplify_off amplify_off_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: drives two small switches
+XMamplify_offdrive_n amplify_off amplify_off_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5u: drives two small switches
+
+* Delay the rising edge of reset
+XMreset_invert_p reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
+XMreset_invert_n reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+XMreset_slow1_p reset_late reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
+XMreset_slow1_n reset_late reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
+XMreset_slow2_p reset_late_b reset_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
+XMreset_slow2_n reset_late_b reset_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
+
+* Gate reset so it rises late and falls early
+XMreset_gate_pa reset_gate_stack reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68u: two pfets in series
+XMreset_gate_pb reset_gate reset_late_b reset_gate_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68u: two pfets in series
+XMreset_gate_na reset_gate reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+XMreset_gate_nb reset_gate reset_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+XMreset_driveb_p reset_on_b reset_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: four small switch gates
+XMreset_driveb_n reset_on_b reset_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5u: four small switch gates
+XMreset_drive_p reset_on reset_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: four small switch gates
+XMreset_drive_n reset_on reset_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5u: four small switch gates
+
+* Buffer the bias sample
+XMbias_invert_p bias_b bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
+XMbias_invert_n bias_b bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+XMbias_drive_p bias_on bias_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
+XMbias_drive_n bias_on bias_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+
+* Buffer the trim bits
+XMtrim2_invert_p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
+XMtrim2_invert_n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+XMtrim2_drive_p trim2_on trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
+XMtrim2_drive_n trim2_on trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+XMtrim1_invert_p trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
+XMtrim1_invert_n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+XMtrim1_drive_p trim1_on trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
+XMtrim1_drive_n trim1_on trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+XMtrim0_invert_p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
+XMtrim0_invert_n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+XMtrim0_drive_p trim0_on trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
+XMtrim0_drive_n trim0_on trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+
+* Inverter pair
+* The upper wells sit at vrefp, so the pfet threshold rises as the reservoir top falls and the pfets stay saturated.
+XMlowerp outp inp source_n vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4u/1u: low threshold, small load on the top plate
+XMlowern outn inn source_n vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4u/1u: low threshold, small load on the top plate
+XMupperp outp coupled_p source_p vrefp sky130_fd_pr__pfet_01v8 w=2 l=0.22 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.22: drive at ss -40 C against output conductance at ff 105 C
+XMuppern outn coupled_n source_p vrefp sky130_fd_pr__pfet_01v8 w=2 l=0.22 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.22: drive at ss -40 C against output conductance at ff 105 C
+
+* Couple the pfet gates to the top plates
+XCcouple_p inp coupled_p sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ 120f: coupling ratio 0.25
+XCcouple_n inn coupled_n sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ 120f: coupling ratio 0.25
+XCshunt_p coupled_p gate_plate sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08 $ 350f: with the coupling, about 0.48p for the sampled kT/C
+XCshunt_n coupled_n gate_plate sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08 $ 350f: with the coupling, about 0.48p for the sampled kT/C
+
+* Sample the pfet bias from vrefn
+XMbias_p coupled_p bias_on vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.5: low leakage over four fine conversions
+XMbias_n coupled_n bias_on vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.5: low leakage over four fine conversions
+
+* Lower the pfet gates while amplifying
+* The shunt plate steps from vrefn to vss, so the gates sit near 0.05 V only while the top plates hold a small residue.
+XMgate_up gate_plate amplify_off vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: settles 0.7p in a few ns
+XMgate_down gate_plate amplify_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: settles 0.7p in a few ns
+
+* Reservoir, charged whenever the amplifier is idle
+* Charge it through f7 as well as in reset, because a floating reservoir drifts below ground there.
+XCreservoir reservoir_top reservoir_bottom sky130_fd_pr__cap_mim_m3_1 w=30.91 l=30.91 $ 1.93p: gain 8 into 0.6p near trim code 3 at tt
+XMcharge_top reservoir_top amplify_off_b vrefp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u: recharges up to 3.5p within a clock
+XMcharge_bottom reservoir_bottom amplify_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: recharges up to 3.5p within a clock
+XMconnect_top source_p amplify_on_b reservoir_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8u: about 50 mV drop at the peak current
+XMconnect_bottom source_n amplify_on reservoir_bottom vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8u: about 50 mV drop at the peak current
+
+* Trim bank
+* A trim capacitor that is off is parked with both plates on the reservoir top, so it carries no charge.
+XCtrim2 reservoir_top trim2_plate sky130_fd_pr__cap_mim_m3_1 w=20.83 l=20.83 $ 880f: four trim steps
+XMtrim2_switch trim2_plate trim2_on reservoir_bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: 1 ns against 880f
+XMtrim2_park trim2_plate trim2_on reservoir_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: static
+XCtrim1 reservoir_top trim1_plate sky130_fd_pr__cap_mim_m3_1 w=14.68 l=14.68 $ 440f: two trim steps
+XMtrim1_switch trim1_plate trim1_on reservoir_bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: 1 ns against 440f
+XMtrim1_park trim1_plate trim1_on reservoir_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: static
+XCtrim0 reservoir_top trim0_plate sky130_fd_pr__cap_mim_m3_1 w=10.34 l=10.34 $ 220f: one trim step, about 5 % of gain, so eight codes cover the process spread
+XMtrim0_switch trim0_plate trim0_on reservoir_bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: 1 ns against 220f
+XMtrim0_park trim0_plate trim0_on reservoir_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: static
+
+* Shift the output common mode down while amplifying
+* The plate steps from vrefp to vss and back, so the outputs sit about 0.28 V lower through the pass and the pfets
+* keep their drain voltage at ff 105 C.
+* An inverter on vrefp drives the plate from the delayed reset, so the plate falls only after the output reset has
+* opened and stays driven low through share1, when the filter pulls the outputs to vrefn.
+XMshift_up shift_plate reset_late_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: settles 0.3p in a few ns
+XMshift_down shift_plate reset_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: settles 0.3p in a few ns
+XCshift_p outp shift_plate sky130_fd_pr__cap_mim_m3_1 w=8.79 l=8.79 $ 160f: 0.28 V step against the 0.6p load
+XCshift_n outn shift_plate sky130_fd_pr__cap_mim_m3_1 w=8.79 l=8.79 $ 160f: 0.28 V step against the 0.6p load
+
+* Reset outputs and sources to vcm
+XMreset_outp_n outp reset_on vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: settles 0.8p well inside the reset at ss_cold
+XMreset_outp_p outp reset_on_b vcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: settles 0.8p well inside the reset at ss_cold
+XMreset_outn_n outn reset_on vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: settles 0.8p well inside the reset at ss_cold
+XMreset_outn_p outn reset_on_b vcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: settles 0.8p well inside the reset at ss_cold
+XMreset_source_p_n source_p reset_on vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: small node
+XMreset_source_p_p source_p reset_on_b vcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: small node
+XMreset_source_n_n source_n reset_on vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: small node
+XMreset_source_n_p source_n reset_on_b vcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: small node
+
+* Wire estimates
+Cwire_outp outp vss 5f
+Cwire_outn outn vss 5f
+Cwire_inp inp vss 3f
+Cwire_inn inn vss 3f
+Cwire_coupled_p coupled_p vss 2f
+Cwire_coupled_n coupled_n vss 2f
+Cwire_source_p source_p vss 2f
+Cwire_source_n source_n vss 2f
+Cwire_reservoir_top reservoir_top vss 3f
+Cwire_reservoir_bottom reservoir_bottom vss 3f
+.ends maazo_fia
