@@ -35,11 +35,11 @@ def drift(first, last, attenuation):
     return abs(last - first) / attenuation
 
 
-def relative_rms_error(measured, predicted):
-    """RMS of measured less predicted, over the RMS of predicted."""
+def relative_rms_error(measured, predicted, floor=0.0):
+    """RMS of measured less predicted, over the RMS of predicted or the floor, whichever is larger."""
     if len(measured) != len(predicted) or not measured:
         raise MeasureError(f"cannot compare {len(measured)} values with {len(predicted)}")
-    scale = math.sqrt(sum(p * p for p in predicted) / len(predicted))
+    scale = max(math.sqrt(sum(p * p for p in predicted) / len(predicted)), floor)
     if scale < 1e-6:
         raise MeasureError("the predicted values are all near zero, so no relative error can be made")
     error = math.sqrt(sum((m - p) ** 2 for m, p in zip(measured, predicted)) / len(predicted))

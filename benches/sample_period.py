@@ -16,6 +16,12 @@ FINE_LENGTH = 9
 CORE = "xconverter.xcore"
 KINDS = ("residue", "load", "held", "pair", "read")
 
+# A live loop reads a few millivolts onto the second pair. In a quiet sample the reads fall to tenths of a
+# millivolt, where tens of microvolts of offset would look like a broken loop, so the error is taken
+# against 1 mV at least.
+READ_FLOOR = 1e-3
+FIT_SPAN = 1e-3
+
 
 def fine_clock(conversion, step):
     return FINE_START + FINE_LENGTH * conversion + step
@@ -100,13 +106,13 @@ def main():
     loads = [found[f"load{c}"] for c in range(4)]
     reads = [found[f"read{c}"] for c in range(4)]
     predicted = predicted_reads(loads, parameters)
-    error = measure.relative_rms_error(reads, predicted)
-    try:
+    error = measure.relative_rms_error(reads, predicted, READ_FLOOR)
+    if max(residues) - min(residues) > FIT_SPAN:
         gain, offset = measure.line_fit(residues, loads)
         spice.say(f"FIA in the loop: gain {gain:.3f}, output offset {offset * 1e3:.3f} mV")
         print(f"loop_fia_gain = {gain:.4f}")
-    except measure.MeasureError as error:
-        spice.say(f"FIA gain in the loop not fitted: {error}")
+    else:
+        spice.say("FIA gain in the loop not fitted: the residues span less than 1 mV")
     spice.say("second-pair reads " + " ".join(f"{1e3 * v:.3f}" for v in reads) + " mV, model "
               + " ".join(f"{1e3 * v:.3f}" for v in predicted) + " mV")
     print(f"loop_read_error_pct = {100 * error:.2f}")

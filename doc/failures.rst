@@ -53,3 +53,33 @@ The hold switch leaked and the far-plate reset was weak
 
 The buffer drew 16.5 uW against 9 uW
    At 22 uA a side the buffer missed its budget. A 2/1 um bias device sets about 11 uA a side.
+
+FIA and loop filter
+-------------------
+
+The FIA's gain collapsed at ff and 105 C
+   The short pfets went into triode and their output conductance shorted the outputs through the common source, for a gain of 1 to 4. The pfet wells now sit at vrefp, L is 0.22 um, and a 160 fF capacitor from each output to a switched plate lowers the output common mode by 0.28 V during the pass.
+
+The FIA's gain fell 13 to 20 % at ss and -40 C
+   A 2.0 V drive was too close to the sum of the two thresholds, so the reservoir discharged less in the cold. The pfet gates are lowered about 0.15 V during the pass by a switched shunt plate, the nfets are 4/1 um and the reservoir is about 2 pF.
+
+A wide input nfet kicked the outputs to 1.09 V
+   A 24 um nfet's gate capacitance on the source node shifted the reservoir when it connected. The nfets are 4/1 um.
+
+The trim gain was not monotonic in the code
+   The largest trim capacitor was wired to bit 0. The bank is indexed by weight, and the trim search refuses a gain that does not rise with the code.
+
+The floating reservoir drifted below ground in the sharing clock
+   It was precharged only while the output reset was high. It is now precharged whenever amplify is low.
+
+The buffer's turn-off pulled the filter output to -0.31 V
+   This leaked integrator 1 through the read switch. A park switch holds the filter outputs at vrefn about 0.5 ns after read falls.
+
+The FIA's output common mode charged the integrators
+   The FIA ends a pass with its outputs about 0.27 V below vcm, and each input capacitor, referred to vcm and moved to vrefn in share1, put that common mode into integrator 1. The integrators' common mode rose by 39 mV a pass, the second pair's by 50 mV a read, and a conversion of -0.8123 V came out 137 codes off. In share1 the two amplifier plates are now tied together instead of each going to vrefn, and the transfer plates wait at vrefn, the integrators' own level, so only the difference is shared. The integrators' common mode now stays within 15 mV of vrefn.
+
+The second pair's weight left the loop gain at the edge of its window
+   With b1 at 0.139 rather than 0.2 (the transfer capacitor dilutes integrator 1), a 4/5 second pair gave A of 0.50 to 0.53. A 6/5 second pair gives a weight of 0.64 and A of about 0.6 at tt.
+
+The loop-read check flagged the FIA's offset as a broken loop
+   The fine residues that drive the loop are a few tenths of a millivolt, close to the FIA's own input offset of about 0.2 mV, so a prediction from the residues missed the measured reads by 33 %. The check now runs the filter's recurrence on the FIA's measured output, and the FIA's gain in the loop is fitted separately from residues and outputs (7.65 against 7.86 from its own bench at tt).

@@ -80,3 +80,11 @@ def test_line_fit_finds_slope_and_offset():
         measure.line_fit([1e-3, 1e-3], [1.0, 2.0])
     with pytest.raises(measure.MeasureError):
         measure.line_fit([1e-3], [1.0])
+
+
+def test_relative_error_floor_holds_a_quiet_loop_and_still_sees_a_dead_one():
+    quiet = [-0.05e-3, -0.12e-3, -0.18e-3, -0.24e-3]
+    offset = [p - 0.07e-3 for p in quiet]
+    assert measure.relative_rms_error(offset, quiet, 1e-3) == pytest.approx(0.07)
+    live = [-1e-3, 4e-3, 3e-3, 1.3e-3]
+    assert measure.relative_rms_error([0.0] * 4, live, 1e-3) == pytest.approx(1.0)

@@ -1,0 +1,41 @@
+"""FIA trim search tests"""
+
+import pytest
+
+import fia_trim
+
+
+def gains(values):
+    table = dict(enumerate(values))
+    asked = []
+
+    def gain_at(code):
+        asked.append(code)
+        return table[code]
+    return gain_at, asked
+
+
+def test_search_picks_the_code_nearest_the_target():
+    gain_at, asked = gains([7.0, 7.3, 7.6, 7.9, 8.3, 8.6, 8.9, 9.2])
+    assert fia_trim.search(gain_at) == 3
+    assert len(set(asked)) <= 4
+    gain_at, _ = gains([7.0, 7.3, 7.6, 7.85, 8.1, 8.6, 8.9, 9.2])
+    assert fia_trim.search(gain_at) == 4
+
+
+def test_search_holds_at_both_ends():
+    low, _ = gains([8.5, 8.8, 9.0, 9.2, 9.4, 9.6, 9.8, 10.0])
+    high, _ = gains([6.0, 6.2, 6.4, 6.6, 6.8, 7.0, 7.2, 7.4])
+    assert fia_trim.search(low) == 0
+    assert fia_trim.search(high) == 7
+
+
+def test_room_header_sets_27_c_and_1v8():
+    text = "* ss_cold\n.temp -40\n.param vdd=1.62\n.param fclk=2e7\n"
+    room = fia_trim.room_header(text)
+    assert ".temp 27" in room and ".param vdd=1.8" in room and "-40" not in room and "1.62" not in room
+
+
+def test_room_header_refuses_a_garbled_header():
+    with pytest.raises(SystemExit):
+        fia_trim.room_header("* no temperature here\n.param vdd=1.62\n")
