@@ -75,5 +75,5 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - 13
      - The sampled kT/C noise on the FIA's PMOS gate bias is held for four passes and is missing from the noise budget, which can cost up to 4 dB.
      - major
-     - The FIA's bias node carries a shunt capacitor that sets its least capacitance, and the model will take the term from the extracted node capacitance.
+     - Each PMOS gate node carries a 350 fF shunt capacitor beside its 120 fF coupling capacitor, about 0.48 pF in all, so its sampled noise is 93 uV at 27 C and 105 uV at 105 C a node. Referred to the input that is about 95 uV differential at 105 C, held for four passes, or 34 uV after averaging eight samples (an estimate from the node capacitance and the coupling ratio of 0.25, not from a simulation). The model will take the term from the extracted node capacitance.
      - The pending row ``fia_bias_noise`` until the model's noise is built.

@@ -18,21 +18,26 @@ Every analog block is hand-written SPICE on the kit's devices (nfet_01v8, nfet_0
 
 ## Results
 
-Figures come from the runs named in the last column. Every transistor figure is from the schematic with estimated wire loads; nothing is extracted yet, because the residue path is not drawn. The model figures use parameters that the same run measured on the schematic blocks.
+Every transistor figure below is from the schematic with estimated wire loads, run with `signoff sim` on the bench named in the last column. Nothing is extracted yet, because the residue path is not drawn. Model figures use parameters that the same run measured on the schematic blocks at its own corner. Min and max span the three corners (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V) and -40, 27 and 105 C, unless a row says otherwise. Typ is tt at 27 C, and for the converter rows the 0.0371 V input.
 
 | Parameter | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|
-| Code error against the model, three DC inputs, tt | | RESULT_DC | | at most 4 codes | schematic and model, `conversion` bench |
-| Fine code error against the model, +1.1 V | | RESULT_FINE | | at most 1 fine LSB | schematic and model, `sample_period` bench |
-| Held-residue drift, first to fourth fine conversion | | RESULT_DRIFT | | at most 1 mV | schematic, `sample_period` bench |
-| FIA gain error after one trim at 27 C | | RESULT_FIA | | at most 8 % | schematic, `fia_trim` bench |
-| Buffer small-signal gain over 0.1 to 0.3 V | RESULT_BUFFER_GAIN | | | at least 0.9 | schematic, `buffer` bench |
-| Buffer loop phase margin | RESULT_BUFFER_PM | | | at least 60 degrees | schematic, `buffer` bench |
-| Loop gain A | RESULT_A | | | 0.5 to 1.1 | model, from block benches |
-| Analog and reference power, tt, 50 kS/s | | RESULT_POWER | | 150 uW with logic | schematic, `conversion` bench |
-| Comparator offset before trim, 3 sigma | | RESULT_OFFSET | | stretch | schematic, `offset` bench, 16 samples |
+| Code error, transistors against the model, -0.8123, 0.0371 and 0.9482 V, tt | 0 | 0 | 0 | at most 4 codes | schematic and model, `conversion` |
+| Transistor codes at those inputs, tt | 662 | 2111 | 3666 | | schematic, `conversion` (ideal quantizer: 661, 2111, 3666) |
+| Code error at 40 MHz (100 kS/s), tt | 0 | 0 | 0 | at most 4 codes, stretch | schematic and model, `conversion` |
+| Fine code error, one sample period at +1.1 V | 0 | 1 | 1 | at most 1 fine LSB | schematic and model, `sample_period` |
+| Held-residue drift, first to fourth fine conversion | 0.011 | 0.017 | 0.051 | at most 1 mV | schematic, `sample_period` |
+| Held-residue drift, 6 mismatch samples at ff, 105 C | 0.028 | | 0.039 | at most 1 mV | schematic, `sample_period` |
+| Loop read against the model's recurrence | 1.5 | 1.6 | 7.0 | at most 25 % | schematic and model, `sample_period` |
+| FIA gain error after one trim at 27 C | 0 | | 3.7 | at most 8 % | schematic, `fia_trim` |
+| Buffer small-signal gain over 0.1 to 0.3 V | 0.981 | 0.997 | 0.997 | at least 0.9 | schematic, `buffer` |
+| Buffer loop phase margin | 66.2 | 68.2 | 70.1 | at least 60 degrees | schematic, `buffer` |
+| Loop gain A, tt 27 C | | 0.60 | | 0.5 to 1.1 | model, from block benches in `sample_period` |
+| Analog supply power, tt, 50 kS/s, uW | 14.6 | 14.6 | 14.7 | | schematic, `conversion` |
+| Reference power, charge at 1.8 V, tt, 50 kS/s, uW | 8.1 | 9.1 | 9.1 | | schematic, `conversion` |
+| Comparator offset before trim, input referred, 16 samples at tt, mV | -14.6 (3 sigma) | | 18.4 (3 sigma) | stretch, quoted only | schematic, `offset` |
 
-Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+The power row of the specification counts the control logic too, which draws no current in ngspice, so that row stays open until the synthesised logic's share is added. Analog and reference power together are about 23 uW against the 150 uW limit. Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Using it
 
