@@ -29,8 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.BenchError, measure.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command(main, (measure.MeasureError,))

@@ -15,6 +15,15 @@ class BenchError(RuntimeError):
     """A simulation that failed or left a figure unmeasured."""
 
 
+def command(main, failures=()):
+    """Run a command bench's main; report a bench failure on stderr and exit 1."""
+    try:
+        main()
+    except (BenchError, *failures) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def say(message):
     print(f"[{pathlib.Path(sys.argv[0]).stem}] {message}", flush=True)
 
