@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Loop-filter charge survives reset and conversion ends, so the first conversion after power-up, and the first after an over-range one, is off by 3 to 45 codes.
      - major
      - The filter is cleared in reset and in clock 47 of the last sample and read afresh in clock 48.
-     - The ``dc_codes`` row starts each run from reset; the model test of an over-range conversion followed by an in-range one; the recorded transistor run of the same pair (``make overrange``).
+     - The ``dc_codes`` row starts each run from reset; the model test of an over-range conversion followed by an in-range one; the recorded transistor run of the same pair (``make overrange`` at tt on the schematic: +1.3 V gave 4095, and the 0.0371 V conversion after it gave 2111, the model's code).
    * - 5
      - The FIA's PMOS coupling node falls below ground in a full-scale coarse search, so the bias switch conducts and its junction forward-biases.
      - major

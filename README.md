@@ -24,6 +24,7 @@ Every transistor figure below is from the schematic with estimated wire loads, r
 |---|---|---|---|---|---|
 | Code error, transistors against the model, -0.8123, 0.0371 and 0.9482 V, tt | 0 | 0 | 0 | at most 4 codes | schematic and model, `conversion` |
 | Transistor codes at those inputs, tt | 662 | 2111 | 3666 | | schematic, `conversion` (ideal quantizer: 661, 2111, 3666) |
+| Over-range +1.3 V, then 0.0371 V, tt | 4095 | 2111 | | next code equal to the model's (2111) | schematic and model, `overrange` (`make overrange`) |
 | Code error at 40 MHz (100 kS/s), tt | 0 | 0 | 0 | at most 4 codes, stretch | schematic and model, `conversion` |
 | Fine code error, one sample period at +1.1 V | 0 | 1 | 1 | at most 1 fine LSB | schematic and model, `sample_period` |
 | Held-residue drift, first to fourth fine conversion | 0.011 | 0.017 | 0.051 | at most 1 mV | schematic, `sample_period` |
