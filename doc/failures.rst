@@ -83,3 +83,6 @@ The second pair's weight left the loop gain at the edge of its window
 
 The loop-read check flagged the FIA's offset as a broken loop
    The fine residues that drive the loop are a few tenths of a millivolt, close to the FIA's own input offset of about 0.2 mV, so a prediction from the residues missed the measured reads by 33 %. The check now runs the filter's recurrence on the FIA's measured output, and the FIA's gain in the loop is fitted separately from residues and outputs (7.65 against 7.86 from its own bench at tt).
+
+The free-running model parted from the circuit by two fine codes
+   At +1.1 V and 105 C the transistor fine codes ran 514, 514, 515, 513 against the model's 514, 514, 514, 515. A noise-shaped loop turns a tenth of a fine LSB of difference in one decision into whole-code differences in the next ones, so a free-running comparison measures the loop's sensitivity rather than the model's error. The ``fine_codes`` figure now runs the model's fine search on each conversion's measured held residue and held loop read, and the free-running difference is still printed as ``free_running_error``.

@@ -38,7 +38,9 @@ Every transistor figure below is from the schematic with estimated wire loads, r
 | Reference power, charge at 1.8 V, tt, 50 kS/s, uW | 8.1 | 9.1 | 9.1 | | schematic, `conversion` |
 | Comparator offset before trim, input referred, 16 samples at tt, mV | -14.6 (3 sigma) | | 18.4 (3 sigma) | stretch, quoted only | schematic, `offset` |
 
-The power row of the specification counts the control logic too, which draws no current in ngspice, so that row stays open until the synthesised logic's share is added. Analog and reference power together are about 23 uW against the 150 uW limit. Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+The power row of the specification counts the control logic too, which draws no current in ngspice, so that row stays open until the synthesised logic's share is added. Analog and reference power together are about 23 uW against the 150 uW limit. The fine code error runs the model's fine search on each conversion's measured held residue and held loop read, because a free-running noise-shaped loop turns a tenth of an LSB into whole-code differences; the free-running difference is printed beside it. The loop-read check runs the loop filter's recurrence, with its measured coefficients, on the FIA's measured output after each pass, and compares the second pair's voltage after each read with it. A dead loop reads 100 % there.
+
+Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -58,7 +60,7 @@ To run the project's tests:
 make test
 ```
 
-`.ci/run` installs what the project uses, builds the logic, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
+`.ci/run` installs what the project uses, builds the logic, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list. On 8 cores it took 28 minutes (1679 s), ending in SIGNOFF OPEN with every open item on the pending list.
 
 ## Signal interface
 
