@@ -59,7 +59,7 @@ def parameters(environment, trim):
                           + results["fia_gain"]["input_capacitance_ff"]) * 1e-15,
         "comparator_weight": results["comparator"]["weight"],
         "buffer_gain": results["buffer"]["path_gain"],
-        "fia_gain": abs(results["fia_gain"]["gain"]),
+        "fia_gain": results["fia_gain"]["gain"],
         "integrator1_keep": results["loop_filter"]["a1"],
         "integrator1_take": results["loop_filter"]["b1"],
         "integrator2_keep": results["loop_filter"]["a2"],

@@ -59,7 +59,7 @@ class Environment:
 
 
 def project_deck_body(path, stop_at=None):
-    """Return a project deck without its title and .end, with $ROOT filled in.
+    """Return a project deck without its title and .end; start fills in $ROOT.
 
     With stop_at, the control section ends before the first line that starts with it."""
     lines = (ROOT / path).read_text().splitlines()
@@ -69,7 +69,7 @@ def project_deck_body(path, stop_at=None):
         if cut is None:
             raise BenchError(f"{path} has no line that starts with {stop_at!r}")
         body = body[:cut] + [".endc"]
-    return "\n".join(body).replace("$ROOT", str(ROOT))
+    return "\n".join(body)
 
 
 def expand(text):
@@ -126,16 +126,6 @@ def figures(text, expect=(), log="the log"):
     if missing:
         raise BenchError(f"unmeasured: {', '.join(missing)} ({log})")
     return found
-
-
-def header_at(environment, temp, vdd):
-    """Copy the corner's header at another temperature and supply."""
-    text = environment.header.read_text()
-    text = re.sub(r"^\.temp\s+\S+", f".temp {temp}", text, flags=re.M)
-    text = re.sub(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd}", text, flags=re.M)
-    path = environment.folder / f"header_{temp:g}C_{vdd:g}V.spice"
-    path.write_text(text)
-    return path
 
 
 def logic_model():
