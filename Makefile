@@ -1,14 +1,17 @@
 # Maazo build and checks
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 VIN ?= 0.0371
 CORNER ?= tt
 
 LOGIC_SOURCES = logic/maazo_weights.sv logic/maazo_control.sv logic/maazo_cosim.sv
 
-.PHONY: all logic weights test convert sample-period signoff overrange clean
+.PHONY: all logic layout pictures weights test convert sample-period signoff overrange crossings clean
 
-all: logic
+DRAWN = maazo_fia maazo_loop_filter maazo_buffer
+
+all: logic layout
 
 # Compile the control logic for d_cosim
 logic: build/logic/maazo_cosim.vvp
@@ -16,6 +19,13 @@ logic: build/logic/maazo_cosim.vvp
 build/logic/maazo_cosim.vvp: $(LOGIC_SOURCES)
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ -s maazo_cosim $(LOGIC_SOURCES)
+
+# Draw the residue path
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/sky130.py
+	@mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/$*.py $@
 
 # Regenerate the weights package from the model
 weights:
@@ -45,3 +55,13 @@ clean:
 # Record an over-range conversion followed by an in-range one
 overrange: logic
 	signoff sim signoff/maazo.toml overrange --corner tt
+
+# Run each block's shortest bench at the crossings of the ranges
+crossings: logic layout
+	$(PYTHON) benches/crossings.py doc/crossings.rst
+
+# Draw a picture of each drawn cell for the documents
+pictures: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/gds/%.gds layout/picture.py
+	$(LAYOUT_PYTHON) layout/picture.py $< $@

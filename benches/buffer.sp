@@ -28,6 +28,7 @@ Xdut inp inn outp outn read zero vcm vdd 0 maazo_buffer
 Vtopp topp 0 0.8002
 Vtopn topn 0 0.7998
 Vstrobe strobe 0 0
+.include $ROOT/cells/maazo_comparator.spice
 Xload strobe topp topn outp outn decisionp decisionn compare 0 maazo_comparator
 
 * Force the follower's two loop nodes in AC only, through 1 F, for the loop gain
@@ -49,6 +50,11 @@ let after_first = 10
 let before_second = 10
 let after_second = 10
 let charge = 1
+
+* Measure the bias current of both sides while reading
+op
+let bias_current_ua = -1e6*i(vsupply)
+echo bias_current_ua = $&bias_current_ua
 
 * Sweep each side over the loop-filter window while reading
 echo sweeping the gain of each side

@@ -51,6 +51,7 @@ XCunit ramp 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 .control
 save v(topp) v(topn) v(vinp) v(vinn) v(gatep) v(gaten) i(Vramp)
+save @m.xcdac_p.xmcoarse4_vcm.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcdac_p.xmcoarse4_vrefp.msky130_fd_pr__pfet_01v8[id]
 
 echo "cdac_settle: normal track"
 tran 1n 825n
@@ -79,6 +80,16 @@ let msb_step_v = step_final - sampled_normal
 let booster_vgs_min = min(vgs_low_p, vgs_low_n)
 print settle_error_mv settle_error_fast_mv booster_vgs_min c1_ff msb_step_v
 
+* Check break-before-make at the MSB move
+* Charge that flows through the vcm and vrefp switches at once is shoot-through from vrefp into vcm.
+let vcm_switch = abs(@m.xcdac_p.xmcoarse4_vcm.msky130_fd_pr__nfet_01v8_lvt[id])
+let vrefp_switch = abs(@m.xcdac_p.xmcoarse4_vrefp.msky130_fd_pr__pfet_01v8[id])
+let both = (vcm_switch + vrefp_switch - abs(vcm_switch - vrefp_switch))/2
+meas tran overlap_charge integ both from=424n to=450n
+meas tran move_charge integ vrefp_switch from=424n to=450n
+let overlap_pct = 100*overlap_charge/move_charge
+print overlap_pct
+
 * Keep what the second run needs
 set sampled_normal_value = "$&sampled_normal"
 set c1_value = "$&c1_ff"
@@ -99,11 +110,19 @@ meas tran open_long find top_difference at=2099n
 meas tran input_long find input_difference at=2099n
 meas tran settled_long find top_difference at=2525n
 meas tran droop_late find top_difference at=3120n
+let overdrive_p = v(gatep) - v(vinp)
+meas tran boost_early find overdrive_p at=200n
+meas tran boost_late find overdrive_p at=2090n
+meas tran boost_peak max v(gatep) from=110n to=2095n
+meas tran input_peak min v(vinp) from=110n to=2095n
 let sampled_step = settled_long - open_long
 let track_error_mv = abs($sampled_normal_value - sampled_long) * 1000 * input_long / abs(sampled_step)
 let top_parasitic_ff = $c1_value * (32 * input_long / abs(sampled_step) - 35)
 let top_droop_mv = abs(droop_late - settled_long) * 1000
 
-print track_error_mv top_parasitic_ff top_droop_mv
+let booster_droop_mv = 1000*(boost_early - boost_late)
+let booster_gate_max_v = boost_peak
+let booster_vgs_max = boost_peak - input_peak
+print track_error_mv top_parasitic_ff top_droop_mv booster_droop_mv booster_gate_max_v booster_vgs_max
 .endc
 .end

@@ -15,6 +15,7 @@ STOP_AT = {"comparator": "* Time a 0.5 mV decision"}
 BENCHES = {
     "cdac_settle": ["c1_ff", "top_parasitic_ff"],
     "comparator": ["weight"],
+    "offset": ["balance_mv", "input_shift_mv"],
     "buffer": ["path_gain"],
     "fia_gain": ["gain", "input_capacitance_ff"],
     "loop_filter": ["a1", "b1", "a2", "b2", "read_s1", "read_s2", "readback1", "readback2"],
@@ -50,7 +51,7 @@ def run_block_benches(environment, trim):
 
 
 def parameters(environment, trim):
-    """Run the block benches at this corner and return the model's parameters."""
+    """Run the block benches at this corner; return the model's parameters and each bench's figures."""
     results = run_block_benches(environment, trim)
     values = {
         "unit_capacitance": results["cdac_settle"]["c1_ff"] * 1e-15,
@@ -58,6 +59,8 @@ def parameters(environment, trim):
         "top_parasitic": (results["cdac_settle"]["top_parasitic_ff"] - 20
                           + results["fia_gain"]["input_capacitance_ff"]) * 1e-15,
         "comparator_weight": results["comparator"]["weight"],
+        # The comparator decides high once the top plates pass its balance point
+        "comparator_offset": -results["offset"]["balance_mv"] * 1e-3,
         "buffer_gain": results["buffer"]["path_gain"],
         "fia_gain": results["fia_gain"]["gain"],
         "integrator1_keep": results["loop_filter"]["a1"],
@@ -74,4 +77,4 @@ def parameters(environment, trim):
     except model_parameters.ParameterError as error:
         raise spice.BenchError(f"block benches gave unusable parameters: {error}") from None
     model_parameters.save(checked, environment.folder / "model_parameters.json")
-    return checked
+    return checked, results

@@ -60,7 +60,7 @@ def main():
     run = start(environment, [vin], "conversion_run", trim)
 
     # Characterise the blocks for the model meanwhile
-    parameters = characterise.parameters(environment, trim)
+    parameters, _ = characterise.parameters(environment, trim)
     spice.say(f"loop gain A {parameters.loop_gain:.3f} from the block benches")
     record = converter.convert(vin, parameters)
 

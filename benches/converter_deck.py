@@ -20,7 +20,7 @@ def input_source(name, sign, inputs, period):
     return f"{name} {name.lower()}_node 0 pwl({' '.join(points)})"
 
 
-def deck(inputs, period, stop, saves, trim_code, step=0.5e-9):
+def deck(inputs, period, stop, saves, trim_code, step=5e-9):
     """Return the body of a deck that runs the whole converter from reset, one input a conversion."""
     inputs = list(inputs) if isinstance(inputs, (list, tuple)) else [inputs]
     trims = "\n".join(
@@ -53,7 +53,8 @@ Vreset rst_n 0 pwl(0 0 {release:.4e} 0 {release + 200e-12:.4e} {{vdd}})
 
 Xconverter vinp vinn vrefp vrefn vcm clk rst_n trim2 trim1 trim0 {codes} valid vdd 0 maazo
 
-.option method=gear
+* Let the step grow to 5 ns between edges; trapezoidal steps and KLU halve the run time with every code unchanged.
+.option method=trap klu
 .control
 save {" ".join(saves)}
 tran {step:.3e} {stop:.4e}

@@ -41,12 +41,14 @@ XMtop_reset_p topp top_reset vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.5
 XMtop_reset_n topn top_reset vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Amplifier with its real load, outputs crossed into the filter
-Xfia topp topn outp outn amplify reset bias trim2 trim1 trim0 vrefp vrefn vcm_fia vdd_fia 0 maazo_fia
-Xfilter outn outp filterp filtern share1 share2 read zero clear vrefn vcm vdd 0 maazo_loop_filter
+.include $ROOT/cells/maazo_phase_gate.spice
+.include $ROOT/benches/residue_gates.spice
+Xfia topp topn outp outn amplify_on amplify_on_b amplify_off amplify_off_b reset_on reset_on_b reset_late_b bias trim2 trim1 trim0 vrefp vrefn vcm_fia vdd_fia 0 maazo_fia
+Xfilter outn outp filterp filtern share1_on share1_off share1_off_b share2_on read_on read_off zero_on clear_on vrefn vcm vdd 0 maazo_loop_filter
 Xbuffer filterp filtern bufferp buffern read zero vcm vdd 0 maazo_buffer
 
 .control
-save v(lower_p) v(lower_n) v(vdd_fia) v(topp) v(topn) v(outp) v(outn) v(xfilter.transfer_p) v(xfilter.transfer_n) i(vrefp_source) i(vsupply_fia) i(vcm_fia_source) v(xfia.coupled_p) v(xfia.coupled_n)
+save v(lower_p) v(lower_n) v(vdd_fia) v(topp) v(topn) v(outp) v(outn) v(xfilter.transfer_p) v(xfilter.transfer_n) i(vrefp_source) i(vsupply_fia) i(vcm_fia_source) v(xfia.coupled_p) v(xfia.coupled_n) v(xfia.reservoir_bottom) v(xfia.source_p) v(vrefp)
 tran 0.1n 950n
 echo progress: transient done
 let top_diff = v(topp) - v(topn)
@@ -66,6 +68,9 @@ meas tran supply find v(vdd_fia) at=399n
 meas tran lower_first find lower_diff at=399n
 meas tran coupled_low min v(xfia.coupled_p) from=300n to=950n
 meas tran coupled_high max v(xfia.coupled_p) from=300n to=950n
+let source_over_well = v(xfia.source_p) - v(vrefp)
+meas tran bottom_low min v(xfia.reservoir_bottom) from=300n to=950n
+meas tran source_high max source_over_well from=300n to=950n
 
 * Report gain, energy, input load and the charge the inputs get back
 * The input capacitance includes about 2 fF of the bench's reset switch.
@@ -77,6 +82,10 @@ let input_capacitance_ff = 4.6e3*(lower_first/top_first - 1)
 let return_uv = 1e6*(top_returned - top_first)
 let coupled_min_v = coupled_low
 let coupled_max_v = coupled_high
+* Report the reservoir bottom and the pfet sources against their well at vrefp
+let reservoir_bottom_min_v = bottom_low
+let pfet_source_over_well_v = source_high
 print gain energy_pj energy_vdd_pj energy_vcm_pj input_capacitance_ff return_uv coupled_min_v coupled_max_v
+print reservoir_bottom_min_v pfet_source_over_well_v
 .endc
 .end

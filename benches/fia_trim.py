@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import spice
+
 TARGET = 8.0
 CODES = range(8)
 
@@ -44,8 +46,10 @@ XMtop_reset_p topp top_reset vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.5
 XMtop_reset_n topn top_reset vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Amplifier with its load, outputs crossed into the filter
-Xfia topp topn outp outn amplify reset bias trim2 trim1 trim0 vrefp vrefn vcm vdd 0 maazo_fia
-Xfilter outn outp filterp filtern share1 share2 read zero clear vrefn vcm vdd 0 maazo_loop_filter
+.include $ROOT/cells/maazo_phase_gate.spice
+.include $ROOT/benches/residue_gates.spice
+Xfia topp topn outp outn amplify_on amplify_on_b amplify_off amplify_off_b reset_on reset_on_b reset_late_b bias trim2 trim1 trim0 vrefp vrefn vcm vdd 0 maazo_fia
+Xfilter outn outp filterp filtern share1_on share1_off share1_off_b share2_on read_on read_off zero_on clear_on vrefn vcm vdd 0 maazo_loop_filter
 
 .control
 save v(topp) v(topn) v(outp) v(outn) v(xfilter.transfer_p) v(xfilter.transfer_n)
@@ -82,7 +86,8 @@ def simulate(folder, header, netlist, code, label):
     levels = {f"trim{bit}": "{vdd}" if code >> bit & 1 else "0" for bit in range(3)}
     name = f"fia_trim_{label}_code{code}"
     deck = folder / f"{name}.sp"
-    deck.write_text(f"FIA trim {label} code {code}\n.include \"{header}\"\n.include \"{netlist}\"\n" + BENCH.format(**levels))
+    body = spice.expand(BENCH.format(**levels), netlist)
+    deck.write_text(f"FIA trim {label} code {code}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)

@@ -66,6 +66,12 @@ end
 * Refer the top-plate offset to the converter input
 * The factor is (35 C1 + top-plate parasitic)/32 C1 with C1 = 128 fF, taken as 36/32 until the parasitic is measured.
 let offset_mv = -1000*(36/32)*(low + high)/2
+let balance_mv = 1000*(low + high)/2
 echo offset_mv = $&offset_mv
+echo balance_mv = $&balance_mv
+
+* Print one input device's threshold shift, to compare the mismatch draw with the converter's
+let input_shift_mv = 1000*@m.xdut.xmmainp1.msky130_fd_pr__nfet_01v8[delvto]
+echo input_shift_mv = $&input_shift_mv
 .endc
 .end

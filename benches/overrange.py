@@ -19,7 +19,7 @@ def main():
     spice.say(f"converting {INPUTS[0]:+.4f} V, then {INPUTS[1]:+.4f} V, at {environment.corner}")
     trim = characterise.trim_code(environment)
     run = conversion.start(environment, list(INPUTS), "overrange_run", trim)
-    parameters = characterise.parameters(environment, trim)
+    parameters, _ = characterise.parameters(environment, trim)
     expected = converter.convert(INPUTS[1], parameters).code
     codes, _, _ = conversion.finish(environment, run, len(INPUTS))
     print(f"overrange_code = {codes[0]}")

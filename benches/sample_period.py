@@ -49,6 +49,10 @@ def measurements(period):
         difference(f"pair{conversion}", "second_p", "second_n", start(fine_clock(conversion, 0)) - 1e-9)
         difference(f"read{conversion}", "second_p", "second_n", start(fine_clock(conversion, 9)) - 1e-9)
     stop = start(fine_clock(3, 9)) + period
+
+    # Print one comparator input device's threshold shift, to compare the mismatch draw with the offset bench's
+    shift = f"@m.{CORE}.xcomparator.xmmainp1.msky130_fd_pr__nfet_01v8[delvto]"
+    lines += [f"let input_shift_mv = 1000*{shift}", "echo input_shift_mv = $&input_shift_mv"]
     saves = [f"v({CORE}.{node})" for node in ("topp", "topn", "fia_outp", "fia_outn", "second_p", "second_n")]
     saves += [f"v(xconverter.coarse_up{bit})" for bit in range(5)]
     saves += [f"v(xconverter.fine_up{bit})" for bit in range(6)]
@@ -68,16 +72,22 @@ def main():
     run = spice.start(environment, "sample_period_run", body)
 
     # Characterise the blocks for the model meanwhile
-    parameters = characterise.parameters(environment, trim)
+    parameters, blocks = characterise.parameters(environment, trim)
     spice.say(f"loop gain A {parameters.loop_gain:.3f} from the block benches")
 
     names = [f"coarse{bit}" for bit in range(5)]
     names += [f"{kind}{c}_{side}" for c in range(4) for kind in KINDS for side in "pn"]
     names += [f"fine{c}_{bit}" for c in range(4) for bit in range(6)]
+    names.append("input_shift_mv")
     found = spice.finish(run, names)
     for c in range(4):
         for kind in KINDS:
             found[f"{kind}{c}"] = found[f"{kind}{c}_p"] - found[f"{kind}{c}_n"]
+
+    # Check that the comparator drew the same mismatch here as in the offset bench
+    print(f"comparator_shift_mv = {found['input_shift_mv']:.4f}")
+    print(f"comparator_shift_offset_bench_mv = {blocks['offset']['input_shift_mv']:.4f}")
+    spice.say(f"comparator offset {parameters.comparator_offset * 1e3:.3f} mV at the top plates")
 
     # Compare each fine search with the model's, from the same held residue and loop read
     coarse = measure.code_from_levels([found[f"coarse{bit}"] for bit in range(5)], environment.vdd)

@@ -72,15 +72,23 @@ def project_deck_body(path, stop_at=None):
     return "\n".join(body)
 
 
-def expand(text):
-    """Inline the project's own includes and fill in $ROOT, as signoff does for decks."""
+def expand(text, netlist=None):
+    """Inline the project's own includes and fill in $ROOT, as signoff does for decks.
+
+    A cell's schematic is left out where the netlist already defines that cell, as signoff drops a deck's
+    own copy of a listed cell."""
+    defined = set()
+    if netlist is not None:
+        defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", pathlib.Path(netlist).read_text())}
     lines = []
     for line in text.splitlines():
         match = re.match(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.I)
-        if match:
-            lines.append(expand((ROOT / match.group(1)).read_text()))
-        else:
+        if not match:
             lines.append(line.replace("$ROOT", str(ROOT)))
+        elif match.group(1).startswith("cells/") and pathlib.Path(match.group(1)).stem.lower() in defined:
+            lines.append(f"* {match.group(1)} comes from the netlist")
+        else:
+            lines.append(expand((ROOT / match.group(1)).read_text(), netlist))
     return "\n".join(lines)
 
 
@@ -92,7 +100,7 @@ def start(environment, name, body, header=None, parameters=None):
     overrides = "\n".join(f".param {key}={value}" for key, value in (parameters or {}).items())
     deck.write_text(
         f"* {name}\n.include {header}\n.include {environment.netlist}\n"
-        f"{expand(body)}\n{overrides}\n.end\n")
+        f"{expand(body, environment.netlist)}\n{overrides}\n.end\n")
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=environment.folder,
                                    stdout=output, stderr=subprocess.STDOUT)
@@ -102,7 +110,9 @@ def start(environment, name, body, header=None, parameters=None):
 def finish(run, expect=()):
     """Wait for a run and return its figures."""
     process, deck, log = run
-    process.wait()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    say(f"{deck.stem} took {usage.ru_utime + usage.ru_stime:.0f} s of CPU time")
     if process.returncode != 0:
         raise BenchError(f"ngspice failed on {deck.name} (exit {process.returncode}); see {log}")
     return figures(log.read_text(), expect, log)

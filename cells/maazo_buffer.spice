@@ -61,14 +61,4 @@ XCcouplen outn nearn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200f: coupling 0.92 
 XMresetp outp reset_gate vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3u: settles to vcm within a clock at ss_cold
 XMresetn outn reset_gate vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3u: settles to vcm within a clock at ss_cold
 
-* Wire estimates
-Cwirecontrolp controlp vss 2f
-Cwirecontroln controln vss 2f
-Cwiredrivep drivep vss 2f
-Cwiredriven driven vss 2f
-Cwirenearp nearp vss 3f
-Cwirenearn nearn vss 3f
-Cwireoutp outp vss 5f
-Cwireoutn outn vss 5f
-Cwirevcm vcm vss 3f
 .ends maazo_buffer

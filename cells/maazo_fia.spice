@@ -1,53 +1,7 @@
 * Maazo floating inverter amplifier
-.subckt maazo_fia inp inn outp outn amplify reset bias trim2 trim1 trim0 vrefp vrefn vcm vdd vss
-
-* Delay the rising edge of amplify
-XMamplify_invert_p amplify_b amplify vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-XMamplify_invert_n amplify_b amplify vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-XMamplify_slow1_p amplify_late amplify_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
-XMamplify_slow1_n amplify_late amplify_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
-XMamplify_slow2_p amplify_late_b amplify_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
-XMamplify_slow2_n amplify_late_b amplify_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
-
-* Gate amplify so it rises late and falls early
-XMamplify_gate_pa amplify_gate_stack amplify_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68u: two pfets in series
-XMamplify_gate_pb amplify_gate amplify_late_b amplify_gate_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68u: two pfets in series
-XMamplify_gate_na amplify_gate amplify_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-XMamplify_gate_nb amplify_gate amplify_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-XMamplify_driveb_p amplify_on_b amplify_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u: drives the upper connect switch
-XMamplify_driveb_n amplify_on_b amplify_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: drives the upper connect switch
-XMamplify_drive_p amplify_on amplify_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u: drives the lower connect switch
-XMamplify_drive_n amplify_on amplify_on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: drives the lower connect switch
-
-* Gate the complement so it rises late and falls early
-XMamplify_slow3_p amplify_later amplify_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
-XMamplify_slow3_n amplify_later amplify_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
-XMamplify_offgate_pa amplify_offgate_stack amplify vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68u: two pfets in series
-XMamplify_offgate_pb amplify_offgate amplify_later amplify_offgate_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68u: two pfets in series
-XMamplify_offgate_na amplify_offgate amplify vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-XMamplify_offgate_nb amplify_offgate amplify_later vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-XMamplify_offdriveb_p amplify_off_b amplify_offgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: drives two small switches
-XMamplify_offdriveb_n amplify_off_b amplify_offgate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5u: drives two small switches
-XMamplify_offdrive_p amplify_off amplify_off_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: drives two small switches
-XMamplify_offdrive_n amplify_off amplify_off_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5u: drives two small switches
-
-* Delay the rising edge of reset
-XMreset_invert_p reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-XMreset_invert_n reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-XMreset_slow1_p reset_late reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
-XMreset_slow1_n reset_late reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
-XMreset_slow2_p reset_late_b reset_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
-XMreset_slow2_n reset_late_b reset_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: slow stage for the turn-on delay
-
-* Gate reset so it rises late and falls early
-XMreset_gate_pa reset_gate_stack reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68u: two pfets in series
-XMreset_gate_pb reset_gate reset_late_b reset_gate_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68u: two pfets in series
-XMreset_gate_na reset_gate reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-XMreset_gate_nb reset_gate reset_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-XMreset_driveb_p reset_on_b reset_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: four small switch gates
-XMreset_driveb_n reset_on_b reset_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5u: four small switch gates
-XMreset_drive_p reset_on reset_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: four small switch gates
-XMreset_drive_n reset_on reset_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5u: four small switch gates
+.subckt maazo_fia inp inn outp outn amplify_on amplify_on_b amplify_off amplify_off_b reset_on reset_on_b reset_late_b
++ bias trim2 trim1 trim0 vrefp vrefn vcm vdd vss
+* The phase gates that time amplify and reset sit in the core; reset_late_b is the reset gate's delayed complement.
 
 * Buffer the bias sample
 XMbias_invert_p bias_b bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
@@ -131,15 +85,4 @@ XMreset_source_p_p source_p reset_on_b vcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.1
 XMreset_source_n_n source_n reset_on vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: small node
 XMreset_source_n_p source_n reset_on_b vcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: small node
 
-* Wire estimates
-Cwire_outp outp vss 5f
-Cwire_outn outn vss 5f
-Cwire_inp inp vss 3f
-Cwire_inn inn vss 3f
-Cwire_coupled_p coupled_p vss 2f
-Cwire_coupled_n coupled_n vss 2f
-Cwire_source_p source_p vss 2f
-Cwire_source_n source_n vss 2f
-Cwire_reservoir_top reservoir_top vss 3f
-Cwire_reservoir_bottom reservoir_bottom vss 3f
 .ends maazo_fia
