@@ -28,6 +28,12 @@ Vtop_reset top_reset 0 pwl(0 0 {tstart} 0 {tstart+200p} {vdd} {tstart+track_time
 Vdown down 0 pwl(0 {vdd} {tstart} {vdd} {tstart+200p} 0)
 Vup4 up4 0 pwl(0 0 {move_time} 0 {move_time+200p} {vdd})
 
+* Blocks, from their schematics where a configuration does not list them
+.include $ROOT/cells/maazo_bootstrap.spice
+.include $ROOT/cells/maazo_cdac_side.spice
+.include $ROOT/cells/maazo_comparator.spice
+.include $ROOT/cells/maazo_phase_gate.spice
+
 * Boosters
 Xbootstrap_p vinp gatep track vdd 0 maazo_bootstrap
 Xbootstrap_n vinn gaten track vdd 0 maazo_bootstrap
@@ -38,10 +44,14 @@ Xcdac_p topp vinp gatep track top_reset up4 0 0 0 0 down down down down down
 Xcdac_n topn vinn gaten track top_reset down down down down down up4 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vrefn vcm vdd 0 maazo_cdac_side
 
-* Next stage: comparator idle, FIA input gates as an estimate
+* Next stage: comparator idle, FIA holding its outputs in reset with its bias sampled in track
 Xcomparator 0 topp topn vcm vcm outp outn vdd 0 maazo_comparator
-Cfia_p topp 0 20f
-Cfia_n topn 0 20f
+Vamplify amplify 0 0
+Vreset reset 0 {vdd}
+Xgate_amplify amplify amplify_on amplify_on_b amplify_off amplify_off_b amplify_late_b vdd 0 maazo_phase_gate
+Xgate_reset reset reset_on reset_on_b reset_off reset_off_b reset_late_b vdd 0 maazo_phase_gate
+Xfia topp topn fia_outp fia_outn amplify_on amplify_on_b amplify_off amplify_off_b reset_on reset_on_b reset_late_b
++ top_reset 0 0 0 vrefp vrefn vcm vdd 0 maazo_fia
 
 * Unit capacitor for the absolute value of C1
 Vramp ramp 0 pwl(0 0 20n 0 30n 1)

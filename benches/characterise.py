@@ -17,7 +17,7 @@ BENCHES = {
     "comparator": ["weight"],
     "offset": ["balance_mv", "input_shift_mv"],
     "buffer": ["path_gain"],
-    "fia_gain": ["gain", "input_capacitance_ff"],
+    "fia_gain": ["gain"],
     "loop_filter": ["a1", "b1", "a2", "b2", "read_s1", "read_s2", "readback1", "readback2"],
 }
 
@@ -55,9 +55,7 @@ def parameters(environment, trim):
     results = run_block_benches(environment, trim)
     values = {
         "unit_capacitance": results["cdac_settle"]["c1_ff"] * 1e-15,
-        # The CDAC bench loads each top plate with 20 fF in place of the FIA
-        "top_parasitic": (results["cdac_settle"]["top_parasitic_ff"] - 20
-                          + results["fia_gain"]["input_capacitance_ff"]) * 1e-15,
+        "top_parasitic": results["cdac_settle"]["top_parasitic_ff"] * 1e-15,
         "comparator_weight": results["comparator"]["weight"],
         # The comparator decides high once the top plates pass its balance point
         "comparator_offset": -results["offset"]["balance_mv"] * 1e-3,

@@ -27,7 +27,7 @@ schematic. A limit in a column is the block's budget from the architecture, and 
 BLOCKS = [
     ("CDAC", "cdac_settle", [
         ("settle_error_mv", "settling 25 ns, mV", None, 0.29),
-        ("settle_error_fast_mv", "settling 12.5 ns, mV", None, 0.29),
+        ("settle_error_fast_mv", "settling 12.5 ns for 40 MHz, mV", None, 0.29),
         ("overlap_pct", "break-before-make overlap, %", None, 1.0),
         ("track_error_mv", "sample error, mV", None, 0.29),
     ]),

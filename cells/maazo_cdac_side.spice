@@ -230,7 +230,7 @@ XMfine3_lower_p2 vrefn_gate_fine3 vrefn_bar_fine3 vdd vdd sky130_fd_pr__pfet_01v
 * Switch the bottom plate
 XMfine3_vrefp bottom_fine3 vrefp_gate_fine3 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMfine3_vrefn bottom_fine3 vrefn_gate_fine3 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMfine3_vcm bottom_fine3 vcm_gate_fine3 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: 2u per C1, 13 bits in 25 ns at ss_cold
+XMfine3_vcm bottom_fine3 vcm_gate_fine3 vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u: a narrower lvt switch holds a kicked plate too weakly at fs, 1.62 V, -40 C
 
 * Fine2 drivers, C1/4
 * Hold vcm off while raising or lowering
@@ -249,7 +249,7 @@ XMfine2_lower_p2 vrefn_gate_fine2 vrefn_bar_fine2 vdd vdd sky130_fd_pr__pfet_01v
 * Switch the bottom plate
 XMfine2_vrefp bottom_fine2 vrefp_gate_fine2 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMfine2_vrefn bottom_fine2 vrefn_gate_fine2 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMfine2_vcm bottom_fine2 vcm_gate_fine2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5u: 2u per C1, 13 bits in 25 ns at ss_cold
+XMfine2_vcm bottom_fine2 vcm_gate_fine2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u: a narrower lvt switch holds a kicked plate too weakly at fs, 1.62 V, -40 C
 
 * Fine1 drivers, C1/8
 * Hold vcm off while raising or lowering
@@ -268,7 +268,7 @@ XMfine1_lower_p2 vrefn_gate_fine1 vrefn_bar_fine1 vdd vdd sky130_fd_pr__pfet_01v
 * Switch the bottom plate
 XMfine1_vrefp bottom_fine1 vrefp_gate_fine1 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMfine1_vrefn bottom_fine1 vrefn_gate_fine1 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMfine1_vcm bottom_fine1 vcm_gate_fine1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMfine1_vcm bottom_fine1 vcm_gate_fine1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u: a narrower lvt switch holds a kicked plate too weakly at fs, 1.62 V, -40 C
 
 * Fine0 drivers, C1/16
 * Hold vcm off while raising or lowering
@@ -287,7 +287,7 @@ XMfine0_lower_p2 vrefn_gate_fine0 vrefn_bar_fine0 vdd vdd sky130_fd_pr__pfet_01v
 * Switch the bottom plate
 XMfine0_vrefp bottom_fine0 vrefp_gate_fine0 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMfine0_vrefn bottom_fine0 vrefn_gate_fine0 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMfine0_vcm bottom_fine0 vcm_gate_fine0 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMfine0_vcm bottom_fine0 vcm_gate_fine0 vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u: a narrower lvt switch holds a kicked plate too weakly at fs, 1.62 V, -40 C
 
 * Wire estimates
 * Add 2 fF a unit to each bottom plate for its own load on the substrate, which the kit leaves out.

@@ -86,3 +86,21 @@ The loop-read check flagged the FIA's offset as a broken loop
 
 The free-running model parted from the circuit by two fine codes
    At +1.1 V and 105 C the transistor fine codes ran 514, 514, 515, 513 against the model's 514, 514, 514, 515. A noise-shaped loop turns a tenth of a fine LSB of difference in one decision into whole-code differences in the next ones, so a free-running comparison measures the loop's sensitivity rather than the model's error. The ``fine_codes`` figure now runs the model's fine search on each conversion's measured held residue and held loop read, and the free-running difference is still printed as ``free_running_error``.
+
+Crossings and the drawn residue path
+------------------------------------
+
+The fine section's vcm switches let the MSB move kick their plates at fs, 1.62 V and -40 C
+   The fine vcm switches were scaled with their capacitors down to 0.42 and 0.5 um. A narrow nfet_01v8_lvt has a much higher threshold than a wide one, so with slow nfets and 0.82 V of gate drive these switches were nearly off, while fast pfets moved the MSB plate quickly. The top-plate step kicked the C1/4 and C1/8 plates 86 and 68 mV away from vcm, and the top plate was still 0.81 mV from its final value 25 ns after the move, against 0.29 mV for 13 bits. Every fine vcm switch is now 2 um, which leaves 0.002 mV at that crossing (``make crossings``, and the row ``cdac_settle_crossing`` of ``signoff/residue.toml``). The other crossings were at most 0.005 mV before the change.
+
+The CDAC bench loaded the top plates with a 20 fF stand-in for the FIA
+   The model then took the FIA's input capacitance from the FIA bench and swapped it in by hand. The CDAC bench now holds the real FIA, extracted where it is drawn, idle in reset with its bias sampled in track, and the model takes the top-plate parasitic from it directly (135 fF a side at fs, 1.62 V and -40 C with the extracted FIA).
+
+Magic's extraction adds about 4 % to every MIM capacitor
+   Magic counts the met4 top plate's fringe over the met3 bottom plate as wiring, about 84 aF per square micron, on top of the kit's capacitor model, which already has its own perimeter term. The extracted netlists therefore carry about 4 to 5 % more capacitance on every MIM than the schematics (146 fF on each 3.45 pF integrator, 5.7 fF on each 120 fF FIA coupling capacitor). Ratios within a cell hold, because every capacitor grows alike, and the model takes its coefficients from the extracted benches, so no design change was made.
+
+Benches and run time
+--------------------
+
+Whole-converter runs were capped at a 0.5 ns step
+   The converter deck used Gear integration with a 0.5 ns print step, which ngspice also takes as its largest step, so one conversion of 400 clocks took 14 minutes of CPU time on the schematic. Between clock edges the circuit is quiet, and trapezoidal integration with a 5 ns cap and the KLU solver take about half the steps. On the same schematic netlist a sample period took 142 s with the old settings and 89 s with the new, with the same coarse and fine codes and every measured residue and read within 1.2 uV differential. Larger caps (10 and 20 ns) and looser tolerances gave no further gain, because the steps at the clock edges set the run time.
