@@ -33,6 +33,7 @@ Vup4 up4 0 pwl(0 0 {move_time} 0 {move_time+200p} {vdd})
 .include $ROOT/cells/maazo_cdac_side.spice
 .include $ROOT/cells/maazo_comparator.spice
 .include $ROOT/cells/maazo_phase_gate.spice
+.include $ROOT/cells/maazo_phase_gate_off.spice
 
 * Boosters
 Xbootstrap_p vinp gatep track vdd 0 maazo_bootstrap
@@ -48,8 +49,9 @@ Xcdac_n topn vinn gaten track top_reset down down down down down up4 0 0 0 0
 Xcomparator 0 topp topn vcm vcm outp outn vdd 0 maazo_comparator
 Vamplify amplify 0 0
 Vreset reset 0 {vdd}
-Xgate_amplify amplify amplify_on amplify_on_b amplify_off amplify_off_b amplify_late_b vdd 0 maazo_phase_gate
-Xgate_reset reset reset_on reset_on_b reset_off reset_off_b reset_late_b vdd 0 maazo_phase_gate
+Xgate_amplify amplify amplify_on amplify_on_b amplify_late_b vdd 0 maazo_phase_gate
+Xgate_amplify_off amplify amplify_late_b amplify_off amplify_off_b vdd 0 maazo_phase_gate_off
+Xgate_reset reset reset_on reset_on_b reset_late_b vdd 0 maazo_phase_gate
 Xfia topp topn fia_outp fia_outn amplify_on amplify_on_b amplify_off amplify_off_b reset_on reset_on_b reset_late_b
 + top_reset 0 0 0 vrefp vrefn vcm vdd 0 maazo_fia
 

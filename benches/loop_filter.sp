@@ -33,6 +33,7 @@ XMgate_n_p inn drive_b source_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 a
 Vamplify amplify 0 0
 Vreset reset 0 0
 .include $ROOT/cells/maazo_phase_gate.spice
+.include $ROOT/cells/maazo_phase_gate_off.spice
 .include $ROOT/benches/residue_gates.spice
 Xfilter inp inn filterp filtern share1_on share1_off share1_off_b share2_on read_on read_off zero_on clear_on vrefn vcm vdd 0 maazo_loop_filter
 Xbuffer filterp filtern bufferp buffern read zero vcm vdd 0 maazo_buffer

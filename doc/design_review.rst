@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it by hand and with small behavioural models of the loop. The table keeps each fault they could show, how the plan was fixed, and the test or run that now covers it. A second review of the plan added cases 11 to 13. Severity is critical where the converter fails its specification outright, major where a row fails at some corner or input, and minor where a budget or a stretch row is at risk.
+The plan was reviewed before design work by reviewers who worked concrete cases through it by hand and with small behavioural models of the loop. The table keeps each fault they could show, how the plan was fixed, and the test or run that now covers it. A second review of the plan added cases 11 to 13. A review of the first whole converter added cases 14 to 17, a review of the plan for layout, model and logic added cases 18 to 22, and the crossings, mismatch runs and layout added cases 23 and on. Severity is critical where the converter fails its specification outright, major where a row fails at some corner or input, and minor where a budget or a stretch row is at risk.
 
 .. list-table::
    :header-rows: 1
@@ -71,9 +71,54 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Rows that the specification wants extracted (``residue_drift``, ``fia_gain_trimmed``, ``buffer_gain``) are judged on the schematic, because every row sits in one configuration of kind models.
      - major
      - The residue path gets its own configuration of kind analog once it is drawn, and the system benches then use its extracted netlist.
-     - The pending row ``residue_path_layout`` until the layout exists.
+     - ``signoff/residue.toml`` (DRC, LVS and extraction of ``maazo_fia``, ``maazo_loop_filter`` and ``maazo_buffer``, and the rows ``fia_gain_trimmed``, ``buffer_gain`` and ``buffer_stability`` on their extracted netlists); every bench of ``signoff/maazo.toml`` simulates the same extracted netlists.
    * - 13
      - The sampled kT/C noise on the FIA's PMOS gate bias is held for four passes and is missing from the noise budget, which can cost up to 4 dB.
      - major
      - Each PMOS gate node carries a 350 fF shunt capacitor beside its 120 fF coupling capacitor, about 0.48 pF in all, so its sampled noise is 93 uV at 27 C and 105 uV at 105 C a node. Referred to the input that is about 95 uV differential at 105 C, held for four passes, or 34 uV after averaging eight samples (an estimate from the node capacitance and the coupling ratio of 0.25, not from a simulation). The model will take the term from the extracted node capacitance.
      - The pending row ``fia_bias_noise`` until the model's noise is built.
+   * - 14
+     - The model's comparator offset is zero because no bench measures it, while the comparator's 3 sigma offset is about 4 fine LSBs, so transistor and model fine codes part on a mismatch sample even when both are right.
+     - major
+     - The offset bench, run inside each system bench at the same corner and sample, measures the top-plate balance of both pairs together, and the model takes it. The comparator is the first device in the core and in its own benches, so both draw the same mismatch; the ``sample_period`` bench prints an input device's threshold shift from both decks (equal on every sample run, -7.114 and -18.285 mV on two samples at ff_hot and 105 C).
+     - The project's rows ``fine_codes_mismatch`` and ``loop_read_mismatch`` on the six samples of ``residue_drift_mismatch`` at ff_hot.
+   * - 15
+     - The buffer's bias comes from vcm on a raw gate, so its phase margin is lowest at ss with low MIM capacitance and -40 C.
+     - minor
+     - Confirmed at the crossings: 64.2 degrees extracted at ss, low MIM capacitance, 1.62 V and -40 C, the lowest of every corner run. No change was needed for the margin.
+     - ``make crossings`` (``doc/crossings.rst``).
+   * - 16
+     - Whole-conversion transients set CI's time, one tt conversion was stopped at its 40-minute limit on a slower machine, and extraction adds nodes.
+     - critical
+     - Trapezoidal integration with a 5 ns step cap and the KLU solver in the converter deck, with codes and residues shown unchanged on the same netlist, and the phase gates moved out of the drawn cells.
+     - One conversion's CPU time before and after, on the schematic and extracted, and CI's run time, in the README.
+   * - 17
+     - 152 of the 237 MOSFETs in the cells to be drawn were copies of one rising-late, falling-early gate chain.
+     - minor
+     - One schematic leaf block, ``maazo_phase_gate``, placed once for each of the seven phases in the core; the drawn cells hold only their switches and the FIA's bias and trim buffers.
+     - LVS of the drawn cells in ``signoff/residue.toml``.
+   * - 18
+     - Without locked residue limits the analog configuration would be judged against limits of its own.
+     - critical
+     - ``signoff/residue.toml`` includes the locked ``signoff/residue.limits.toml`` unchanged.
+     - The lock check of ``signoff/residue.toml``.
+   * - 19
+     - An undrawn block listed in the analog configuration fails every row whose bench holds it.
+     - major
+     - Only the three drawn cells are listed there; the buffer bench includes the comparator's schematic, and the FIA and CDAC benches the phase gate's and the CDAC's, which the models configuration drops because it lists them.
+     - ``buffer_gain``, ``buffer_stability``, ``fia_gain_trimmed`` and ``cdac_settle_crossing`` in ``signoff/residue.toml``.
+   * - 20
+     - A schematic patch to a drawn cell moves nothing that is simulated, and unlabelled inner nets cannot be probed under a layout fault.
+     - major
+     - The layout fault is a patch to a layout script, caught by LVS. Every inner net that a bench probes is labelled in its cell's top level. The model-moving circuit fault is left to the work that builds the model, in a cell that stays schematic.
+     - The fault ``fia_finger_crossed`` of ``signoff/residue.toml``; the pending row ``fault_model_figure``.
+   * - 21
+     - The kit draws mismatch in instance order, so a comparator offset measured in its own deck is another draw than the converter's.
+     - major
+     - The comparator is the first device drawn in the core and in the offset and comparator benches, and no kit device stands ahead of the converter in its deck.
+     - The threshold shift printed from both decks by ``sample_period`` (case 14).
+   * - 22
+     - A model bench rerunning whole-converter transients at nine points, with the flow and extraction, would bring CI near its 120-minute limit.
+     - critical
+     - Left to the work that builds the model: it takes drift and per-pass gain from a short core bench. This work keeps CI under 45 minutes.
+     - CI run time, in the README.
