@@ -70,14 +70,14 @@ def corners():
         return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
-def run(folder, jobs):
-    """Run every block bench at every crossing."""
-    benches = sorted({bench for _, bench, _ in BLOCKS})
-    command = ["signoff", "sim", CONFIG, *benches, "-j", str(jobs), "--out", str(folder)]
-    spice.say("running " + " ".join(command))
-    done = subprocess.run(command, cwd=spice.ROOT)
-    if done.returncode != 0:
-        spice.say(f"signoff sim exited {done.returncode}; the table marks what is missing")
+def run(folder, jobs, benches):
+    """Run each block bench at every crossing, in a folder of its own."""
+    for bench in benches:
+        command = ["signoff", "sim", CONFIG, bench, "-j", str(jobs), "--out", str(folder / bench)]
+        spice.say("running " + " ".join(command))
+        done = subprocess.run(command, cwd=spice.ROOT)
+        if done.returncode != 0:
+            spice.say(f"signoff sim exited {done.returncode}; the table marks what is missing")
 
 
 def collect(folder, names):
@@ -85,7 +85,7 @@ def collect(folder, names):
     figures = {}
     for bench in {bench for _, bench, _ in BLOCKS}:
         for corner in names:
-            run_folder = folder / "spec" / bench / corner
+            run_folder = folder / bench / "spec" / bench / corner
             logs = [run_folder / "run.log", run_folder / "command.log"]
             log = next((path for path in logs if path.is_file()), None)
             if log is None:
@@ -156,10 +156,11 @@ def main():
     parser.add_argument("--folder", type=pathlib.Path, default=spice.ROOT / "build" / "crossings")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--no-run", action="store_true", help="tabulate an earlier run")
+    parser.add_argument("--bench", action="append", help="rerun only this bench (repeatable)")
     arguments = parser.parse_args()
     names = corners()
     if not arguments.no_run:
-        run(arguments.folder, arguments.jobs)
+        run(arguments.folder, arguments.jobs, arguments.bench or sorted({bench for _, bench, _ in BLOCKS}))
     figures = collect(arguments.folder, names)
     body, misses = table(figures, names)
     listing = "\n".join(f"- {miss}" for miss in misses) or "- none"

@@ -16,10 +16,10 @@ def test_verdict_marks_both_limits():
 
 def test_missing_and_garbled_runs_read_as_not_run(tmp_path):
     names = ["fast", "slow"]
-    good = tmp_path / "spec" / "buffer" / "fast"
+    good = tmp_path / "buffer" / "spec" / "buffer" / "fast"
     good.mkdir(parents=True)
     (good / "run.log").write_text("gain_min = 0.95\nphase_margin_deg = 66\n")
-    garbled = tmp_path / "spec" / "cdac_settle" / "fast"
+    garbled = tmp_path / "cdac_settle" / "spec" / "cdac_settle" / "fast"
     garbled.mkdir(parents=True)
     (garbled / "run.log").write_text("Error: no such vector\n")
     figures = crossings.collect(tmp_path, names)
