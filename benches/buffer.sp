@@ -37,6 +37,10 @@ Vforcedrive forcedrive 0 dc 0 ac 0
 Cforcecontrol forcecontrol xdut.controlp 1e-21
 Cforcedrive forcedrive xdut.drivep 1e-21
 
+* Converge tightly, because the gain is a derivative of a swept operating point and the first points of a
+* sweep at the default tolerance can stop short by enough to move it by a tenth.
+.option reltol=1e-6
+
 .control
 * Keep results in the constant plot, which every analysis can see
 let supply = @vsupply[dc]

@@ -22,20 +22,31 @@ XMzerobn zero_b zero vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 XMresetgp reset_gate zero_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: drives both reset switches
 XMresetgn reset_gate zero_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5u: drives both reset switches
 
+* Bias the positive side from the supply
+* The reference pfet has the whole supply as its Vsg, so the bias rises with the supply and with a fast pfet,
+* where the follower needs more Vsg, and falls at 1.62 V with a slow pfet, where the shunt needs less overdrive.
+* Between reads its gate (idle) is high and the mirror gate floats; closing the sink switch pulls it back.
+XMreferencep mirrorp idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42u/5.5u: 2 uA at tt, 3.1 uA at fs 1.98 V 105 C, 1.1 uA at sf 1.62 V -40 C
+XMdiodep mirrorp mirrorp sinkp vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/1u: the mirror's unit
+XMbiasp controlp mirrorp sinkp vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 x 1u/1u: 10 uA at tt; 0.08 V of saturation under the shunt gate's 0.32 V at sf 1.62 V -40 C
+XMsinkp sinkp active_delayed vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4u: small drop under the mirror
+
 * Follower, positive side
 * While the bias is off the shunt gate floats up until the shunt device turns itself off.
 XMfollowp controlp inp drivep drivep sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24u/1u: weak inversion keeps Vsg low for the shunt's headroom at ss_cold
-XMshuntp drivep controlp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8u/1u: shunt gate above 0.35 V at ss_cold, follower saturated at ff_hot
-XMbiasp controlp vcm sinkp vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u/1u: 11 uA at tt, within the 9 uW budget
-XMsinkp sinkp active_delayed vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4u: small drop under the bias device
-XCcompp controlp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 312f: 66 deg phase margin over corners and temperature
+XMshuntp drivep controlp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6u/1u: Vsg for the follower's Vsd at fs 1.98 V 105 C, saturated at sf 1.62 V -40 C
+XCcompp controlp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 312f: 64 deg phase margin at the lowest bias, ss 1.62 V -40 C
+
+* Bias the negative side from the supply
+XMreferencen mirrorn idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42u/5.5u: 2 uA at tt, 3.1 uA at fs 1.98 V 105 C, 1.1 uA at sf 1.62 V -40 C
+XMdioden mirrorn mirrorn sinkn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u/1u: the mirror's unit
+XMbiasn controln mirrorn sinkn vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 x 1u/1u: 10 uA at tt; 0.08 V of saturation under the shunt gate's 0.32 V at sf 1.62 V -40 C
+XMsinkn sinkn active_delayed vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4u: small drop under the mirror
 
 * Follower, negative side
 XMfollown controln inn driven driven sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24u/1u: weak inversion keeps Vsg low for the shunt's headroom at ss_cold
-XMshuntn driven controln vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8u/1u: shunt gate above 0.35 V at ss_cold, follower saturated at ff_hot
-XMbiasn controln vcm sinkn vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2u/1u: 11 uA at tt, within the 9 uW budget
-XMsinkn sinkn active_delayed vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4u: small drop under the bias device
-XCcompn controln vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 312f: 66 deg phase margin over corners and temperature
+XMshuntn driven controln vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6u/1u: Vsg for the follower's Vsd at fs 1.98 V 105 C, saturated at sf 1.62 V -40 C
+XCcompn controln vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 312f: 64 deg phase margin at the lowest bias, ss 1.62 V -40 C
 
 * Hold switches
 * Their resistance also isolates the hold and coupling capacitors from the follower loop.

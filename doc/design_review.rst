@@ -122,3 +122,18 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - critical
      - Left to the work that builds the model: it takes drift and per-pass gain from a short core bench. This work keeps CI under 45 minutes.
      - CI run time, in the README.
+   * - 23
+     - At fs (slow nfets, fast pfets), 1.62 V and -40 C the CDAC's MSB move was still 0.81 mV from its final value after 25 ns, against 0.29 mV for 13 bits. The narrow lvt vcm switches of the fine section (0.42 and 0.5 um) were nearly off and let the top-plate step kick their plates by up to 86 mV.
+     - major
+     - Every fine vcm switch is 2 um; 0.002 mV at that crossing and at most 0.003 mV at every crossing.
+     - The row ``cdac_settle_crossing`` of ``signoff/residue.toml`` at that crossing, and ``make crossings``.
+   * - 24
+     - As first drawn, the FIA's horizontal tracks were shared by both halves, so each p-side net had other neighbours than its n-side twin (up to 1.1 fF more coupling to the swinging pfet and nfet sources). The extracted FIA had a 12 mV output offset, about 1.5 mV at its input, which the schematic does not have, and the extracted tt conversion of 0.0371 V came out 2 codes from the model.
+     - major
+     - Each half has its own mirrored tracks for its outputs, coupled gates and inputs, shared nets run and rise symmetrically, and met4 shields cover the shunt and shift capacitors. Every p-side coupling now matches its twin within 0.05 fF and the output offset is 0.07 mV at tt.
+     - ``fia_gain`` on the extracted FIA at the locked corners; ``dc_codes``.
+   * - 25
+     - Magic's extraction counts each MIM capacitor's top-plate fringe as wiring on top of the kit's model, so every extracted MIM is about 4 to 5 % larger than its schematic.
+     - minor
+     - None in the design: ratios within a cell hold, and the model takes every coefficient from benches that simulate the extracted netlists.
+     - The extracted benches of both configurations.

@@ -23,60 +23,70 @@ layout, top = sk.new("maazo_buffer")
 half = layout.create_cell("maazo_buffer_half")
 
 # Rows and channel tracks (um); the p side is drawn left of x = 0 and mirrored
-PROW, NROW, RESET = 22.0, 16.8, 3.9
+PROW, BIAS_ROW, SINK_ROW, RESET = 22.0, 16.6, 11.0, 3.9
 LOGIC_P, LOGIC_N = 8.6, 5.78
 VDD_RAIL, VSS_RAIL = 10.05, 4.73
-TRACK = {"controlp": 21.0, "inp": 20.45, "idle": 19.9, "active": 19.35, "vcm": 18.8, "active_delayed": 18.25}
+TRACK = {"controlp": 21.0, "inp": 20.45, "idle": 19.9, "active": 19.35}
+ENABLE_JOG = 10.6
 EDGE = -16.36
+
+# Risers: vdd for the shunt and reference, idle in the gap between the two wells, the mirror gate at the edge
+SUPPLY_X, GAP_X, MIRROR_X = -9.2, -8.15, -16.17
+DRIVE_Y = 24.6
+REFERENCE_L = 5.5
 
 # Place the capacitors, tabs outward; the hold caps' vss plates shield the logic from nearp
 comp = sk.mim(half, -14.7, 24.2, 12.5, 12.5, side="left")
 couple = sk.mim(half, -12.2, 12.2, 10, 10, side="left")
 hold = sk.mim(half, -12.2, 0.2, 10, 10, side="left")
 
-# Place the pfets: follower in its own well, shunt, hold switch and dummy in one vdd well
+# Place the pfets: follower in its own well; shunt, hold switch, dummy and reference in one vdd well
 follow = sk.mosfet(half, "pfet", -6.83, PROW, 6, 1, fingers=4, gate="bottom", taps="both")
-shunt = sk.mosfet(half, "pfet", -12.42, PROW, 4, 1, fingers=2, gate="bottom", taps="both", well=False)
+shunt = sk.mosfet(half, "pfet", -12.42, PROW, 3, 1, fingers=2, gate="bottom", taps="both", well=False)
 switch = sk.mosfet(half, "pfet", -14.31, PROW, 2, 0.5, gate="bottom", well=False)
 dummy = sk.mosfet(half, "pfet", -15.81, PROW, 1, 0.5, gate="bottom", well=False)
-sk.rect(half, "nwell", dummy["well"].left, PROW - 0.72, shunt["well"].right, PROW + 4.39)
+
+# Lay the reference over the shunt, its right strip on the vdd riser and its gate pad 0.15 clear of it
+pad_reach = 0.3 + sk.contacts(REFERENCE_L, 0.05, 0.34)[-1] + 0.25
+reference = sk.mosfet(half, "pfet", SUPPLY_X - 0.28 - pad_reach, PROW + 3.7, 0.42, REFERENCE_L, well=False)
+sk.rect(half, "nwell", dummy["well"].left, PROW - 0.72, shunt["well"].right, reference["box"].top + 0.2)
 sk.rect(half, "psdm", dummy["diff"].left - 0.125, PROW - 0.125, switch["diff"].right + 0.125, PROW + 1.125)
 
-# Place the nfets: sink, bias and reset switch
-sink = sk.mosfet(half, "nfet", -8.88, NROW - 2, 2, 0.15, fingers=2, taps="both")
-bias = sk.mosfet(half, "nfet", -6.83, NROW - 2, 2, 1)
+# Place the nfets: bias mirror (diode and five bias fingers on one diffusion), sink below the vss rail, reset switch
+bias = sk.mosfet(half, "nfet", -12.0, BIAS_ROW, 1, 1, fingers=5)
+diode = sk.mosfet(half, "nfet", -13.3, BIAS_ROW, 1, 1)
+sink = sk.mosfet(half, "nfet", -9.2, SINK_ROW, 2, 0.15, fingers=2, gate="bottom", taps="both")
 reset = sk.mosfet(half, "nfet_lvt", -3.2, RESET - 3, 3, 0.15)
 
 
-# Pick the drop points: a follower drain over the bias drain, and gaps between gate contacts
+# Pick the drop points: a follower drain over the bias drains, and gaps between gate contacts
 riser = follow["drains"][0].center().x
 follow_gate, shunt_gate = -3.4, -11.0
-bias_gate, vcm_riser = center(bias["gate"])[0], -10.5
 
 # Draw the p side's channel tracks
-for name, start, end in [("controlp", riser, shunt_gate), ("inp", follow_gate, EDGE), ("vcm", vcm_riser, bias_gate)]:
+for name, start, end in [("controlp", riser, shunt_gate), ("inp", follow_gate, EDGE)]:
     sk.rect(half, "met1", end, TRACK[name] - 0.16, start, TRACK[name] + 0.16)
 
-# Wire controlp: follower drains, descent to the compensation cap, shunt gate, bias drain
+# Wire controlp: follower drains, descent to the compensation cap, shunt gate, bias drains
 x, y = center(follow["drain"])
 sk.path(half, "met2", [(x, y), (-0.5, y)], 0.32)
 sk.via(half, -0.5, y, "met2", "met4")
 sk.path(half, "met4", [(-0.5, y), (comp["top"].right, y)], 0.5)
-sk.path(half, "met2", [(riser, y), center(bias["drain"])], 0.3)
-sk.via(half, *center(bias["drain"]), "met1", "met2")
+sk.path(half, "met2", [(riser, y), (riser, center(bias["drain"])[1])], 0.3)
 sk.via(half, riser, TRACK["controlp"], "met1", "met2")
 stub(half, shunt_gate, TRACK["controlp"], center(shunt["gate"])[1])
 
 # Wire inp to the follower gates
 stub(half, follow_gate, TRACK["inp"], center(follow["gate"])[1])
 
-# Wire drivep: follower sources, shunt drains, hold switch drain
-x, y = follow["sources"][0].center().x, follow["source"].center().y
+# Wire drivep: follower sources on met1 across the gap, then shunt drains and hold switch drain on met2
+x = follow["sources"][0].center().x
+sk.path(half, "met1", [(x, DRIVE_Y), (-9.0, DRIVE_Y)], 0.32)
+sk.via(half, -9.0, DRIVE_Y, "met1", "met2")
 drain = switch["drain"].center().x
-sk.via(half, x, y, "met1", "met2")
-sk.path(half, "met2", [(x, y), (drain, y), (drain, PROW + 1.3)], 0.32)
+sk.path(half, "met2", [(-9.0, DRIVE_Y), (drain, DRIVE_Y), (drain, PROW + 1.3)], 0.32)
 sk.via(half, drain, PROW + 1.3, "met1", "met2")
-sk.path(half, "met2", [(shunt["drain"].center().x, y), center(shunt["drain"])], 0.32)
+sk.path(half, "met2", [(shunt["drain"].center().x, DRIVE_Y), center(shunt["drain"])], 0.32)
 
 # Wire nearp: couple cap bottom, hold switch source, dummy
 strips = [strip.center().x for strip in dummy["sources"] + dummy["drains"] + switch["sources"]]
@@ -95,15 +105,33 @@ sk.rect(half, "met4", couple["bottom"].left, 11.1, couple["bottom"].right, coupl
 stub(half, switch["gates"][0].center().x, TRACK["idle"], center(switch["gate"])[1])
 stub(half, dummy["gates"][0].center().x, TRACK["active"], center(dummy["gate"])[1])
 
-# Wire sinkp, the bias gate and the sink gate
-x, y = center(sink["drain"])
-sk.path(half, "met2", [(x, y), (bias["source"].center().x, y)], 0.32)
-sk.via(half, bias["source"].center().x, y, "met1", "met2")
-stub(half, bias_gate, TRACK["vcm"], center(bias["gate"])[1])
-sk.rect(half, "met1", x - 0.15, sink["gate"].bottom, x + 0.15, TRACK["active_delayed"])
+# Wire idle to the reference gate through the gap between the wells
+gate = reference["gate"]
+x, y = gate.right - 0.16, gate.center().y
+sk.via(half, x, y, "met1", "met2")
+sk.path(half, "met2", [(x, y), (GAP_X, y), (GAP_X, TRACK["idle"])], 0.3)
+sk.via(half, GAP_X, TRACK["idle"], "met1", "met2")
 
-# Wire vcm down to the reset switch row
-stub(half, vcm_riser, TRACK["vcm"], 0.6)
+# Wire mirrorp: reference drain, down the edge, diode gate and drain, bias gates
+x, y = reference["sources"][0].center().x, reference["sources"][0].center().y
+level = diode["gate"].center().y
+sk.via(half, x, y, "met1", "met2")
+sk.path(half, "met2", [(x, y), (MIRROR_X, y), (MIRROR_X, level)], 0.3)
+sk.via(half, MIRROR_X, level, "met1", "met2")
+sk.path(half, "met1", [(MIRROR_X, level), (diode["gate"].left, level)], 0.32)
+strip = diode["sources"][0]
+sk.rect(half, "met1", strip.left, strip.top - 0.1, diode["gate"].left + 0.2, diode["gate"].top)
+sk.rect(half, "met1", diode["gate"].right - 0.1, diode["gate"].bottom, bias["gate"].left + 0.1, diode["gate"].top)
+# The two gate heads sit 0.25 apart; one npc over both keeps npc.2
+sk.rect(half, "npc", diode["gate"].right - 0.1, BIAS_ROW + 1.18, bias["gate"].left + 0.1, BIAS_ROW + 1.55)
+
+# Wire sinkp: sink drain up through the vss rail to the bias sources
+x = sink["drain"].center().x
+top_of_riser = center(bias["source"])[1]
+sk.path(half, "met2", [center(sink["drain"]), (x, top_of_riser)], 0.3)
+sk.via(half, x, top_of_riser, "met1", "met2")
+
+# Wire vcm to the reset switch row
 source = reset["source"]
 sk.rect(half, "met1", source.left, 0.45, source.right, source.bottom)
 
@@ -112,10 +140,12 @@ sk.path(half, "met4", [(couple["top"].right, 13.0), (-0.5, 13.0), (-0.5, 0.25)],
 sk.via(half, -0.5, 2.4, "met1", "met4")
 sk.rect(half, "met1", reset["drain"].left, 2.25, -0.5, 2.55)
 
-# Wire vdd: top rail, compensation cap tab, shunt sources, centre feed
+# Wire vdd: top rail, compensation cap tab, one riser for the shunt sources and the reference source
 sk.rect(half, "met1", EDGE, 29.05, 0.15, 29.35)
 sk.via(half, -15.6, 29.2, "met1", "met3")
-sk.rect(half, "met1", shunt["sources"][-1].left, shunt["source"].bottom, shunt["sources"][-1].right, 29.2)
+bar = shunt["source"]
+sk.rect(half, "met1", bar.left, bar.bottom, SUPPLY_X + 0.13, bar.top)
+sk.rect(half, "met1", SUPPLY_X - 0.13, bar.bottom, SUPPLY_X + 0.13, 29.2)
 
 # Shield the outp wire from the logic with the hold cap's plate
 sk.rect(half, "met3", hold["bottom_met3"].right, 4.4, 0.0, hold["bottom_met3"].top)
@@ -124,7 +154,7 @@ sk.rect(half, "met3", hold["bottom_met3"].right, 4.4, 0.0, hold["bottom_met3"].t
 sk.via(half, -12.75, 9.5, "met2", "met3")
 stub(half, -12.75, 9.5, 13.9)
 sk.rect(half, "met1", EDGE, 13.75, -6.3, 14.05)
-sk.rect(half, "met1", sink["source"].left, 13.9, sink["source"].right, sink["source"].bottom)
+sk.rect(half, "met1", sink["source"].left, sink["source"].bottom, sink["source"].right, 13.9)
 stub(half, -6.3, 13.9, VSS_RAIL)
 
 # Mirror the p side into the n side
@@ -193,17 +223,20 @@ for net, level in LEVEL.items():
         sk.via(top, x, level, "met1", "met2")
 
 # Cross the centre: each logic output jogs both ways in the gap between the caps and rises on both sides,
-# so that it couples equally into nearp and nearn
-for net, shape in [("idle", switch["gates"][0]), ("active", dummy["gates"][0]), ("active_delayed", sink["drain"])]:
+# so that it couples equally into nearp and nearn; active_delayed runs on its jog straight to both sink gates
+for net, shape in [("idle", switch["gates"][0]), ("active", dummy["gates"][0])]:
     reach = 0.16 - shape.center().x
     sk.rect(top, "met1", -reach, TRACK[net] - 0.16, reach, TRACK[net] + 0.16)
-for net, jog, riser in [("active_delayed", 10.6, 1.8), ("active", 11.2, 0.6), ("idle", 11.75, 1.2)]:
+for net, jog, riser in [("active_delayed", ENABLE_JOG, None), ("active", 11.2, 0.6), ("idle", 11.75, 1.2)]:
     start = outputs[net][-1]
     sk.path(top, "met2", [(start, LOGIC_P + 0.5), (start, jog)], 0.3)
     sk.path(top, "met2", [(-start, VDD_RAIL + 0.15), (-start, jog)], 0.3)
-    sk.path(top, "met1", [(-start, jog), (start, jog)], 0.32)
+    reach = start if riser else -sink["gate"].center().x
+    sk.path(top, "met1", [(-reach, jog), (reach, jog)], 0.32)
     for x in (start, -start):
         sk.via(top, x, jog, "met1", "met2")
+    if riser is None:
+        continue
     for end in (start, -start):
         x = riser if end > 0 else -riser
         # A riser next to its output joins it on met2, since two vias there would merge
@@ -229,6 +262,7 @@ sk.via(top, x, RESET + 0.365, "met1", "met2")
 sk.rect(top, "met1", EDGE, 0.45, 10.66, 0.75)
 
 # Label ports and probed nets
+mirror_level = diode["gate"].center().y
 for metal, x, y, name in [
     ("met1", EDGE + 0.15, TRACK["inp"], "inp"), ("met1", -EDGE - 0.15, TRACK["inp"], "inn"),
     ("met4", -0.5, 0.15, "outp"), ("met4", 0.5, 0.15, "outn"),
@@ -236,8 +270,9 @@ for metal, x, y, name in [
     ("met1", EDGE + 0.15, 0.6, "vcm"),
     ("met1", EDGE + 0.15, 29.2, "vdd"), ("met1", EDGE + 0.15, 13.9, "vss"),
     ("met2", -1.0, 25.0, "controlp"), ("met2", 1.0, 25.0, "controln"),
-    ("met2", -9.0, 28.3, "drivep"), ("met2", 9.0, 28.3, "driven"),
+    ("met2", -12.0, DRIVE_Y, "drivep"), ("met2", 12.0, DRIVE_Y, "driven"),
     ("met2", -14.55, 15.0, "nearp"), ("met2", 14.55, 15.0, "nearn"),
+    ("met1", -15.0, mirror_level, "mirrorp"), ("met1", 15.0, mirror_level, "mirrorn"),
 ]:
     sk.label(top, metal, x, y, name)
 sk.save(layout, top, sys.argv[1])

@@ -2,7 +2,7 @@
 
 Maazo is a 12-bit incremental zoom ADC for on-die supply and thermal telemetry, on SKY130 at 1.8 V. It converts a 2.4 Vpp differential input at 50 kS/s from a 20 MHz clock. A conversion takes eight samples of the input. After each sample a 5-bit coarse SAR search leaves a residue on the capacitor DAC (CDAC), and four noise-shaped 6-bit fine SAR conversions read that same held residue. Between fine conversions a dynamic floating inverter amplifier (FIA) puts the fine residue into a passive two-integrator loop filter, and the fine section of the DAC returns to vcm, which regenerates the coarse residue without a new sample. Four fine conversions share one sample, so the input is sampled 8 times a conversion rather than 32.
 
-Every analog block is hand-written SPICE on the kit's devices (nfet_01v8, nfet_01v8_lvt for switches, pfet_01v8 and cap_mim_m3_1). The control logic is SystemVerilog, run inside ngspice through d_cosim and Icarus. A Python model of the conversion takes its parameters from block simulations at the same corner and is compared with the transistors.
+Every analog block is hand-written SPICE on the kit's devices (nfet_01v8, nfet_01v8_lvt for switches, pfet_01v8 and cap_mim_m3_1). The control logic is SystemVerilog, run inside ngspice through d_cosim and Icarus. A Python model of the conversion takes its parameters from block simulations at the same corner and is compared with the transistors. The residue path (the FIA with its trim bank and reservoir, the loop filter's switches and capacitors, and the buffer) is drawn by short klayout.db scripts, checked by DRC and LVS, and simulated from its extracted netlist in every bench.
 
 ## Block diagram
 
@@ -18,49 +18,83 @@ Every analog block is hand-written SPICE on the kit's devices (nfet_01v8, nfet_0
 
 ## Results
 
-Every transistor figure below is from the schematic with estimated wire loads, run with `signoff sim` on the bench named in the last column. Nothing is extracted yet, because the residue path is not drawn. Model figures use parameters that the same run measured on the schematic blocks at its own corner. Min and max span the three corners (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V) and -40, 27 and 105 C, unless a row says otherwise. Typ is tt at 27 C, and for the converter rows the 0.0371 V input.
+The figures below come from `signoff run signoff/maazo.toml` on this tree (run `full`, on 8 cores beside other jobs), except where the source names another run. In that configuration the FIA, the loop filter and the buffer are simulated from their extracted layout, and the CDAC, boosters, comparator and phase gates from their schematics with estimated wire loads; the source column says "extracted residue path" for those runs. Rows of `signoff/residue.toml` run with every listed cell extracted. Model figures use parameters that the same run measured on the block benches at its own corner. Min and max span the three corners (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V) and -40, 27 and 105 C, unless a row says otherwise. Typ is tt at 27 C, and for the converter rows the 0.0371 V input.
 
 | Parameter | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|
-| Code error, transistors against the model, -0.8123, 0.0371 and 0.9482 V, tt | 0 | 0 | 0 | at most 4 codes | schematic and model, `conversion` |
-| Transistor codes at those inputs, tt | 662 | 2111 | 3666 | | schematic, `conversion` (ideal quantizer: 661, 2111, 3666) |
-| Over-range +1.3 V, then 0.0371 V, tt | 4095 | 2111 | | next code equal to the model's (2111) | schematic and model, `overrange` (`make overrange`) |
-| Code error at 40 MHz (100 kS/s), tt | 0 | 0 | 0 | at most 4 codes, stretch | schematic and model, `conversion` |
-| Fine code error, one sample period at +1.1 V | 0 | 1 | 1 | at most 1 fine LSB | schematic and model, `sample_period` |
-| Held-residue drift, first to fourth fine conversion | 0.011 | 0.017 | 0.051 | at most 1 mV | schematic, `sample_period` |
-| Held-residue drift, 6 mismatch samples at ff, 105 C | 0.028 | | 0.039 | at most 1 mV | schematic, `sample_period` |
-| Loop read against the model's recurrence | 1.5 | 1.6 | 7.0 | at most 25 % | schematic and model, `sample_period` |
-| FIA gain error after one trim at 27 C | 0 | | 3.7 | at most 8 % | schematic, `fia_trim` |
-| Buffer small-signal gain over 0.1 to 0.3 V | 0.981 | 0.997 | 0.997 | at least 0.9 | schematic, `buffer` |
-| Buffer loop phase margin | 66.2 | 68.2 | 70.1 | at least 60 degrees | schematic, `buffer` |
-| Loop gain A, tt 27 C | | 0.60 | | 0.5 to 1.1 | model, from block benches in `sample_period` |
-| Analog supply power, tt, 50 kS/s, uW | 14.6 | 14.6 | 14.7 | | schematic, `conversion` |
-| Reference power, charge at 1.8 V, tt, 50 kS/s, uW | 8.1 | 9.1 | 9.1 | | schematic, `conversion` |
+| Code error, transistors against the model, -0.8123, 0.0371 and 0.9482 V, tt | 0 | 0 | 0 | at most 4 codes | extracted residue path and model, `conversion` |
+| Transistor codes at those inputs, tt | 662 | 2111 | 3666 | | extracted residue path, `conversion` (ideal quantizer: 661, 2111, 3666) |
+| Code error at 40 MHz (100 kS/s), tt | 0 | 0 | 0 | at most 4 codes, stretch | extracted residue path and model, `conversion` |
+| Fine code error, one sample period at +1.1 V | 0 | 1 | 1 | at most 1 fine LSB | extracted residue path and model, `sample_period` |
+| Fine code error, 6 mismatch samples at ff, 105 C | 0 | | 1 | at most 1 fine LSB | extracted residue path and model, `sample_period` |
+| Held-residue drift, first to fourth fine conversion, mV | 0.008 | 0.016 | 0.047 | at most 1 mV | extracted residue path, `sample_period` |
+| Held-residue drift, 6 mismatch samples at ff, 105 C, mV | 0.033 | | 0.038 | at most 1 mV | extracted residue path, `sample_period` |
+| Loop read against the model's recurrence, % | 3.8 | 3.8 | 5.6 | at most 25 % | extracted residue path and model, `sample_period` |
+| Loop read, 6 mismatch samples at ff, 105 C, % | 0.7 | | 19.8 | at most 25 % | extracted residue path and model, `sample_period` |
+| FIA gain error after one trim at 27 C, % | 0 | 0 | 4.96 | at most 8 % | extracted FIA and loop filter, `fia_trim` |
+| FIA gain error after trim, 6 mismatch samples at ss, -40 C, % | 0.64 | | 5.56 | at most 8 % | extracted FIA and loop filter, `fia_trim` (trim searched for each sample) |
+| Buffer small-signal gain over 0.1 to 0.3 V | @BG_MIN@ | @BG_TYP@ | @BG_MAX@ | at least 0.9 | extracted buffer, `buffer` |
+| Buffer loop phase margin, degrees | @PM_MIN@ | @PM_TYP@ | @PM_MAX@ | at least 60 | extracted buffer, `buffer` |
+| Loop gain A | 0.53 | 0.59 | 0.59 | 0.5 to 1.1 | model, from the block benches in `sample_period` |
+| Loop gain A, 6 mismatch samples at ff, 105 C | 0.53 | | 0.59 | 0.5 to 1.1 | model, from the block benches in `sample_period` |
+| Analog supply power, tt, 50 kS/s, uW | 16.1 | 16.1 | 16.2 | | extracted residue path, `conversion` |
+| Reference power, charge at 1.8 V, tt, 50 kS/s, uW | 8.9 | 9.9 | 9.9 | | extracted residue path, `conversion` |
 | Comparator offset before trim, input referred, 16 samples at tt, mV | -14.6 (3 sigma) | | 18.4 (3 sigma) | stretch, quoted only | schematic, `offset` |
+| Over-range +1.3 V, then 0.0371 V, tt | 4095 | 2111 | | next code equal to the model's (2111) | schematic and model, `overrange` (`make overrange`, an earlier run before the residue path was drawn) |
 
-The power row of the specification counts the control logic too, which draws no current in ngspice, so that row stays open until the synthesised logic's share is added. Analog and reference power together are about 23 uW against the 150 uW limit. The fine code error runs the model's fine search on each conversion's measured held residue and held loop read, because a free-running noise-shaped loop turns a tenth of an LSB into whole-code differences; the free-running difference is printed beside it. The loop-read check runs the loop filter's recurrence, with its measured coefficients, on the FIA's measured output after each pass, and compares the second pair's voltage after each read with it. A dead loop reads 100 % there.
+The power row of the specification counts the control logic too, which draws no current in ngspice, so that row stays open until the synthesised logic's share is added. Analog and reference power together are about 26 uW against the 150 uW limit. The fine code error runs the model's fine search on each conversion's measured held residue and held loop read, with the comparator offset that the offset bench measures at the same corner and sample, because a free-running noise-shaped loop turns a tenth of an LSB into whole-code differences; the free-running difference is printed beside it. The loop-read check runs the loop filter's recurrence, with its measured coefficients, on the FIA's measured output after each pass, and compares the second pair's voltage after each read with it. A dead loop reads 100 % there.
 
-Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+### Mismatch
+
+Mismatch runs with fixed seeds. The held-residue drift, the fine codes and the loop read share six samples at ff and 105 C, the FIA gain after trim has six at ss and -40 C with the trim searched for each, and the comparator offset has sixteen at tt. Across the six samples at ff and 105 C the loop gain A moves from 0.53 to 0.59 around its 0.56 without mismatch, because the comparator's second-pair weight and the FIA's gain each move by a few percent; it stays inside the loop's window of 0.5 to 1.1. The comparator is the first device in the core and in its own benches, so a sample draws the same comparator mismatch in both: the `sample_period` bench prints one input device's threshold shift from the converter deck and from the offset bench, and they agree on every sample (for example -7.114 mV in both on sample 1).
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once at fourteen crossings of the ranges that the locked corners leave out, and writes every figure to `doc/crossings.rst`. Two blocks failed there and were mended. The CDAC missed 13-bit settling at fs (slow nfets, fast pfets), 1.62 V and -40 C, because its narrow fine vcm switches held a kicked plate too weakly; they are now 2 um, and the case is the row `cdac_settle_crossing` of `signoff/residue.toml`. The buffer's gain fell to 0.63 at fs, 1.98 V and 105 C, because its follower went into triode with a bias current that fell where the pfets are fast; the bias now comes from a supply-referenced pfet through a mirror, @BUFFER_CROSSING@ The FIA's reservoir bottom stays above -0.11 V and its pfet sources at most 0.12 V above their well at every crossing.
+
+### Run time
+
+One conversion is the longest run. Its CPU time at tt, 20 MHz, 0.0371 V:
+
+| Netlist | Integration | CPU time | Run |
+|---|---|---|---|
+| schematic | Gear, 0.5 ns step cap | 1137 s | the same deck by hand, beside two other conversions |
+| schematic | trapezoidal, 5 ns step cap, KLU | 539 s | the same deck by hand, beside two other conversions |
+| extracted residue path | trapezoidal, 5 ns step cap, KLU | @EXTRACTED_TIME@ | @EXTRACTED_RUN@ |
+
+Both schematic runs gave the code 2111, and a sample period on the same netlist gave the same coarse and fine codes with every residue and read within 1.2 uV differential. In the full run beside five other jobs, the six extracted conversions took 593 to 682 s each. @CI_TIME@
+
+## Drawn residue path
+
+The FIA, the loop filter and the buffer are drawn, each by its own klayout.db script in `layout/` that places every device and wire by hand; `layout/sky130.py` holds the layer table and the device primitives (transistors with fingers and taps, MIM capacitors, via stacks, labels) that stand in for the kit's PCells, which do not run here. `make layout` writes `build/gds/CELL.gds`, and `make pictures` draws the pictures below from those files with KLayout.
+
+| Cell | Size, um | Devices | Matching |
+|---|---|---|---|
+| `maazo_fia` | 56.7 x 68.5 | 44 MOSFETs (input pairs split into two fingers, with a dummy at each row end) and 10 MIM capacitors | input nfets and pfets of the two sides interdigitated, p and n halves and their wiring mirrored about the cell's axis, coupling and shunt capacitors mirrored, met4 shields over the shunt and shift capacitors |
+| `maazo_loop_filter` | 140.1 x 43.4 | 29 MOSFETs and 8 MIM capacitors | each side's integrators, sharing and input capacitors mirrored about the centre, with the switch column between the banks |
+| `maazo_buffer` | 32.7 x 36.9 | 26 MOSFETs and 6 MIM capacitors | follower, shunt and bias devices of the two sides mirrored, each hold switch beside its half-size dummy, hold and coupling capacitors equal and mirrored |
+
+![maazo_fia](doc/maazo_fia.png)
+![maazo_loop_filter](doc/maazo_loop_filter.png)
+![maazo_buffer](doc/maazo_buffer.png)
+
+`signoff/residue.toml` (kind analog) checks the three cells with the kit's KLayout deck and Magic's full rules, matches each against its schematic with netgen, extracts each with Magic (capacitance only) and runs the locked residue rows on the extracted netlists. `signoff/maazo.toml` gives the same three cells their `layout` key, so every bench there, the whole-converter runs included, simulates the extracted netlists, and the model takes its parameters from them. Every inner net that a bench probes is labelled in its cell's top level. The extracted wiring of each p-side net matches its n-side twin within 0.05 fF in the FIA and the loop filter and 0.02 fF in the buffer. Magic counts each MIM capacitor's top-plate fringe as wiring on top of the kit's own model, so the extracted netlists carry about 4 to 5 % more capacitance on every MIM than the schematics; the ratios within a cell hold.
 
 ## Using it
 
-You need ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Python 3 with the packages in `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command. The project's sign-off is `signoff run signoff/maazo.toml`; its last line gives the verdict, and only SIGNOFF PASS is signed off.
+You need ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, KLayout's Python module, Magic and netgen, Python 3 with the packages in `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. The project is signed off by `signoff run signoff/maazo.toml` and `signoff run signoff/residue.toml`; the last line of each gives the verdict, and only SIGNOFF PASS is signed off.
 
-To convert a DC input on transistors at the typical corner and print the code:
+| Command | What it does |
+|---|---|
+| `make logic` | compiles the control logic for d_cosim |
+| `make layout` | draws the residue path into `build/gds/` |
+| `make pictures` | draws the pictures of the drawn cells in `doc/` from `build/gds/` |
+| `make test` | runs the project's own tests |
+| `make convert VIN=0.0371` | converts one DC input on transistors at tt and prints the transistor code, the model's code from block benches at the same corner, the loop gain A and the analog and reference power |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and process ranges and writes `doc/crossings.rst` |
+| `make overrange` | converts +1.3 V and then 0.0371 V on transistors at tt |
 
-```
-make convert VIN=0.0371
-```
-
-The run takes about 15 minutes. It prints the transistor code, the model's code from block benches at the same corner, the loop gain A and the analog and reference power.
-
-To run the project's tests:
-
-```
-make test
-```
-
-`.ci/run` installs what the project uses, builds the logic, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list. On 8 cores it took 28 minutes (1679 s), ending in SIGNOFF OPEN with every open item on the pending list.
+`.ci/run` installs what the project uses, builds the logic, draws the layout, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
 
 ## Signal interface
 
@@ -80,6 +114,8 @@ make test
 One sample period is 50 clocks. The top plates are reset to vcm during track (clocks 0 to 5) and open on track's last rising edge; the bottom plates open half a clock later. The coarse SAR then makes five decisions (clocks 6 to 10), moving one capacitor of the coarse section to vrefp on one side and vrefn on the other per decision. Four fine conversions of nine clocks follow. Each makes six SAR decisions with the held loop-filter read on the comparator's second pair, then the FIA amplifies the residue for one clock, the loop filter shares the charge (integrator 1 while clk is high, integrator 2 while it is low), and the buffer reads the stacked integrators onto the coupling capacitors while the fine section returns to vcm. In the last sample of a conversion the loop filter is cleared in clock 47 and read afresh in clock 48, and the code is updated.
 
 Each fine conversion gives an estimate 16 Dc + Df of the input in fine LSBs (Dc the coarse code, Df the fine code). The logic accumulates the 32 estimates with weight 1, except the last four, which are weighted 7/8, 5/8, 3/8 and 1/8 because the last estimates carry fine quantization error that the loop has not shaped yet. The sum is scaled to 12 bits, rounded and clamped to 0 to 4095. The weights are chosen by the model (`model/maazo/weights.py`) and generated into `logic/maazo_weights.sv`.
+
+The switches of the FIA and the loop filter must break before they make, so each phase from the logic passes through a phase gate (`maazo_phase_gate`) in the core, whose output rises two slow stages after the phase and falls with it. Phases that also drive a complementary switch (amplify, share1 and read) get a second leaf (`maazo_phase_gate_off`) whose output falls with the phase and rises one slow stage after the first gate's delayed copy. The drawn cells hold only the switches that these gates drive, and the FIA's bias and trim buffers.
 
 ### Control registers and timing
 
@@ -102,6 +138,8 @@ Each fine conversion gives an estimate 16 Dc + Df of the input in fine LSBs (Dc 
 | `core/` | the analog core that connects the blocks, and the converter with its logic |
 | `logic/` | the control logic and its d_cosim wrapper |
 | `model/maazo/` | the conversion model and the estimate weights |
-| `benches/` | ngspice decks and command benches for every row |
+| `layout/` | one klayout.db script a drawn cell, the shared drawing primitives, and the picture script |
+| `benches/` | ngspice decks and command benches for every row, and the crossings configuration and table script |
 | `tests/` | the project's own tests, test inputs and planted faults |
-| `doc/` | the design review table and the design failures |
+| `doc/` | the design review table, the design failures, the crossings table and pictures of the drawn cells |
+| `signoff/` | the configurations (`maazo.toml` of kind models, `residue.toml` of kind analog), their locked limits and the pending list |
