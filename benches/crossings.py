@@ -21,6 +21,8 @@ at low supply and slow devices at high supply at both temperature ends, the skew
 supply and temperature ends, and slow and fast devices with the opposite MIM capacitance. They gate nothing in
 CI. Drawn cells are simulated from their extracted netlists where their layout key is set, the rest from the
 schematic. A limit in a column is the block's budget from the architecture, and a figure outside it is marked.
+The first run found two misses, the CDAC's settling at fs, 1.62 V and -40 C and the buffer's gain at fs, 1.98 V
+and 105 C. Both were mended, and the design review and the design failures describe them.
 """
 
 # Each block, its bench, and the figures with their limits (low, high); None where the figure has none

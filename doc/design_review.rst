@@ -137,3 +137,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - minor
      - None in the design: ratios within a cell hold, and the model takes every coefficient from benches that simulate the extracted netlists.
      - The extracted benches of both configurations.
+   * - 26
+     - At fs (slow nfets, fast pfets), 1.98 V and 105 C the buffer's follower went into triode and its gain fell to 0.63 at 0.1 V, because its bias nfet, gated from vcm, set a current that followed the nfet while the headroom follows the pfets and the supply.
+     - major
+     - Each side's bias comes from a supply-referenced pfet through a five-to-one nfet mirror, and the shunt is 6/1 um. Gain 0.959 or more and phase margin 65 degrees or more at every crossing, extracted.
+     - ``buffer_gain`` and ``buffer_stability`` at the crossing corner ``fs_1v98_hot`` of ``signoff/residue.toml``, and at every corner of both configurations; ``make crossings``.

@@ -93,8 +93,17 @@ Crossings and the drawn residue path
 The fine section's vcm switches let the MSB move kick their plates at fs, 1.62 V and -40 C
    The fine vcm switches were scaled with their capacitors down to 0.42 and 0.5 um. A narrow nfet_01v8_lvt has a much higher threshold than a wide one, so with slow nfets and 0.82 V of gate drive these switches were nearly off, while fast pfets moved the MSB plate quickly. The top-plate step kicked the C1/4 and C1/8 plates 86 and 68 mV away from vcm, and the top plate was still 0.81 mV from its final value 25 ns after the move, against 0.29 mV for 13 bits. Every fine vcm switch is now 2 um, which leaves 0.002 mV at that crossing (``make crossings``, and the row ``cdac_settle_crossing`` of ``signoff/residue.toml``). The other crossings were at most 0.005 mV before the change.
 
+The buffer's follower went into triode at fs, 1.98 V and 105 C
+   The bias nfet had its gate at vcm, so its current followed the nfet, while the follower's headroom follows the pfets and the supply. With fast pfets at 1.98 V and 105 C the follower's and the shunt's Vsg together fell short of the supply less the input, the follower's Vsd fell to 0.1 V at a 0.1 V input, and the gain fell to 0.63 (0.75 to 0.76 with tighter convergence). At sf, 1.62 V and -40 C the opposite end was close: the shunt's Vsd was 0.075 V and the gain 0.913. A longer or narrower follower or shunt only traded one end against the other. Each side's bias now comes from a 0.42/5.5 um pfet with the whole supply as its Vsg, through a 1/1 um diode mirrored five times, and the shunt is 6/1 um. The current rises where the pfets are fast and the supply high (37 uA for both sides at fs, 1.98 V and 105 C) and falls where they are slow and the supply low (12 uA at sf, 1.62 V and -40 C), and the wide mirror saturates at 0.08 V. The gain is now 0.959 or more and the phase margin 65 degrees or more at every crossing, extracted (``make crossings``). The cost is 24 uA at tt against 22, and a slower read at 1.62 V with slow pfets, which the model takes through the measured path gain.
+
+The buffer's gain sweep stopped short of convergence
+   The gain is the derivative of a swept operating point, and at ngspice's default tolerance the first points of a sweep sometimes stopped short of convergence on a 1.3 V node, enough to move the lowest gain by a tenth. The bench now converges to a relative tolerance of 1e-6.
+
 The CDAC bench loaded the top plates with a 20 fF stand-in for the FIA
    The model then took the FIA's input capacitance from the FIA bench and swapped it in by hand. The CDAC bench now holds the real FIA, extracted where it is drawn, idle in reset with its bias sampled in track, and the model takes the top-plate parasitic from it directly (135 fF a side at fs, 1.62 V and -40 C with the extracted FIA).
+
+The drawn FIA had a 12 mV output offset
+   Its first layout shared horizontal tracks between the halves, so outp, outn and the coupled pfet gates each had other neighbours than their twins, with up to 1.1 fF more coupling on one side to the source nodes that swing in every pass. The extracted FIA showed a 12 mV output offset, about 1.5 mV at its input, and the extracted tt conversion of 0.0371 V came out 2 codes from the model. Each half now has its own mirrored tracks, the shared nets run symmetrically, and met4 shields cover the shunt and shift capacitors. Every p-side coupling matches its twin within 0.05 fF, the output offset is 0.07 mV at tt, and the extracted conversions give the model's codes.
 
 Magic's extraction adds about 4 % to every MIM capacitor
    Magic counts the met4 top plate's fringe over the met3 bottom plate as wiring, about 84 aF per square micron, on top of the kit's capacitor model, which already has its own perimeter term. The extracted netlists therefore carry about 4 to 5 % more capacitance on every MIM than the schematics (146 fF on each 3.45 pF integrator, 5.7 fF on each 120 fF FIA coupling capacitor). Ratios within a cell hold, because every capacitor grows alike, and the model takes its coefficients from the extracted benches, so no design change was made.

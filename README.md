@@ -33,8 +33,8 @@ The figures below come from `signoff run signoff/maazo.toml` on this tree (run `
 | Loop read, 6 mismatch samples at ff, 105 C, % | 0.7 | | 19.8 | at most 25 % | extracted residue path and model, `sample_period` |
 | FIA gain error after one trim at 27 C, % | 0 | 0 | 4.96 | at most 8 % | extracted FIA and loop filter, `fia_trim` |
 | FIA gain error after trim, 6 mismatch samples at ss, -40 C, % | 0.64 | | 5.56 | at most 8 % | extracted FIA and loop filter, `fia_trim` (trim searched for each sample) |
-| Buffer small-signal gain over 0.1 to 0.3 V | @BG_MIN@ | @BG_TYP@ | @BG_MAX@ | at least 0.9 | extracted buffer, `buffer` |
-| Buffer loop phase margin, degrees | @PM_MIN@ | @PM_TYP@ | @PM_MAX@ | at least 60 | extracted buffer, `buffer` |
+| Buffer small-signal gain over 0.1 to 0.3 V | 0.959 | 0.997 | 0.998 | at least 0.9 | extracted buffer, `buffer` in `signoff run signoff/residue.toml` (tt, ss_cold, ff_hot and the crossings fs_1v62_cold and fs_1v98_hot) |
+| Buffer loop phase margin, degrees | 67.5 | 70.5 | 74.4 | at least 60 | extracted buffer, `buffer` in `signoff run signoff/residue.toml` (the same five corners) |
 | Loop gain A | 0.53 | 0.59 | 0.59 | 0.5 to 1.1 | model, from the block benches in `sample_period` |
 | Loop gain A, 6 mismatch samples at ff, 105 C | 0.53 | | 0.59 | 0.5 to 1.1 | model, from the block benches in `sample_period` |
 | Analog supply power, tt, 50 kS/s, uW | 16.1 | 16.1 | 16.2 | | extracted residue path, `conversion` |
@@ -50,7 +50,7 @@ Mismatch runs with fixed seeds. The held-residue drift, the fine codes and the l
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench once at fourteen crossings of the ranges that the locked corners leave out, and writes every figure to `doc/crossings.rst`. Two blocks failed there and were mended. The CDAC missed 13-bit settling at fs (slow nfets, fast pfets), 1.62 V and -40 C, because its narrow fine vcm switches held a kicked plate too weakly; they are now 2 um, and the case is the row `cdac_settle_crossing` of `signoff/residue.toml`. The buffer's gain fell to 0.63 at fs, 1.98 V and 105 C, because its follower went into triode with a bias current that fell where the pfets are fast; the bias now comes from a supply-referenced pfet through a mirror, @BUFFER_CROSSING@ The FIA's reservoir bottom stays above -0.11 V and its pfet sources at most 0.12 V above their well at every crossing.
+`make crossings` runs each block's shortest bench once at fourteen crossings of the ranges that the locked corners leave out, and writes every figure to `doc/crossings.rst`. Two blocks failed there and were mended. The CDAC missed 13-bit settling at fs (slow nfets, fast pfets), 1.62 V and -40 C, because its narrow fine vcm switches held a kicked plate too weakly; they are now 2 um, and the case is the row `cdac_settle_crossing` of `signoff/residue.toml`. The buffer's gain fell to 0.63 at fs, 1.98 V and 105 C, because its follower went into triode with a bias current that fell where the pfets are fast; the bias now comes from a supply-referenced pfet through a mirror, which gives a gain of 0.959 or more and a phase margin of 65 degrees or more at every crossing, extracted, and that crossing is a corner of `signoff/residue.toml`. The FIA's reservoir bottom stays above -0.11 V and its pfet sources at most 0.12 V above their well at every crossing.
 
 ### Run time
 
@@ -72,7 +72,7 @@ The FIA, the loop filter and the buffer are drawn, each by its own klayout.db sc
 |---|---|---|---|
 | `maazo_fia` | 56.7 x 68.5 | 44 MOSFETs (input pairs split into two fingers, with a dummy at each row end) and 10 MIM capacitors | input nfets and pfets of the two sides interdigitated, p and n halves and their wiring mirrored about the cell's axis, coupling and shunt capacitors mirrored, met4 shields over the shunt and shift capacitors |
 | `maazo_loop_filter` | 140.1 x 43.4 | 29 MOSFETs and 8 MIM capacitors | each side's integrators, sharing and input capacitors mirrored about the centre, with the switch column between the banks |
-| `maazo_buffer` | 32.7 x 36.9 | 26 MOSFETs and 6 MIM capacitors | follower, shunt and bias devices of the two sides mirrored, each hold switch beside its half-size dummy, hold and coupling capacitors equal and mirrored |
+| `maazo_buffer` | 32.7 x 36.9 | 32 MOSFETs (follower and shunt in fingers, the bias mirror five units) and 6 MIM capacitors | follower, shunt and bias devices of the two sides mirrored, each hold switch beside its half-size dummy, hold and coupling capacitors equal and mirrored |
 
 ![maazo_fia](doc/maazo_fia.png)
 ![maazo_loop_filter](doc/maazo_loop_filter.png)
