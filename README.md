@@ -60,9 +60,9 @@ One conversion is the longest run. Its CPU time at tt, 20 MHz, 0.0371 V:
 |---|---|---|---|
 | schematic | Gear, 0.5 ns step cap | 1137 s | the same deck by hand, beside two other conversions |
 | schematic | trapezoidal, 5 ns step cap, KLU | 539 s | the same deck by hand, beside two other conversions |
-| extracted residue path | trapezoidal, 5 ns step cap, KLU | @EXTRACTED_TIME@ | @EXTRACTED_RUN@ |
+| extracted residue path | trapezoidal, 5 ns step cap, KLU | 590 s | the deck of `make convert` by hand, alone on an idle machine |
 
-Both schematic runs gave the code 2111, and a sample period on the same netlist gave the same coarse and fine codes with every residue and read within 1.2 uV differential. In the full run beside five other jobs, the six extracted conversions took 593 to 682 s each. @CI_TIME@
+Both schematic runs gave the code 2111, and a sample period on the same netlist gave the same coarse and fine codes with every residue and read within 1.2 uV differential. All three gave the code 2111. Beside other jobs the same extracted conversion took 602 to 682 s. @CI_TIME@
 
 ## Drawn residue path
 
