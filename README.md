@@ -18,7 +18,7 @@ Every analog block is hand-written SPICE on the kit's devices (nfet_01v8, nfet_0
 
 ## Results
 
-The figures below come from `signoff run signoff/maazo.toml` on this tree (run `full`, on 8 cores beside other jobs), except where the source names another run. In that configuration the FIA, the loop filter and the buffer are simulated from their extracted layout, and the CDAC, boosters, comparator and phase gates from their schematics with estimated wire loads; the source column says "extracted residue path" for those runs. Rows of `signoff/residue.toml` run with every listed cell extracted. Model figures use parameters that the same run measured on the block benches at its own corner. Min and max span the three corners (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V) and -40, 27 and 105 C, unless a row says otherwise. Typ is tt at 27 C, and for the converter rows the 0.0371 V input.
+The figures below come from one run of `.ci/run` on a clean clone of commit 5002715 (the circuits, benches and layout scripts are the same in later commits), which ran `signoff run` on both configurations on 8 cores, except where the source names another run. In `signoff/maazo.toml` the FIA, the loop filter and the buffer are simulated from their extracted layout, and the CDAC, boosters, comparator and phase gates from their schematics with estimated wire loads; the source column says "extracted residue path" for those runs. In `signoff/residue.toml` the three drawn cells are extracted and any other block that a bench needs comes from its schematic. Model figures use parameters that the same run measured on the block benches at its own corner. Min and max span the three corners (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V) and -40, 27 and 105 C, unless a row says otherwise. Typ is tt at 27 C, and for the converter rows the 0.0371 V input.
 
 | Parameter | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|
@@ -27,30 +27,34 @@ The figures below come from `signoff run signoff/maazo.toml` on this tree (run `
 | Code error at 40 MHz (100 kS/s), tt | 0 | 0 | 0 | at most 4 codes, stretch | extracted residue path and model, `conversion` |
 | Fine code error, one sample period at +1.1 V | 0 | 1 | 1 | at most 1 fine LSB | extracted residue path and model, `sample_period` |
 | Fine code error, 6 mismatch samples at ff, 105 C | 0 | | 1 | at most 1 fine LSB | extracted residue path and model, `sample_period` |
-| Held-residue drift, first to fourth fine conversion, mV | 0.008 | 0.016 | 0.047 | at most 1 mV | extracted residue path, `sample_period` |
-| Held-residue drift, 6 mismatch samples at ff, 105 C, mV | 0.033 | | 0.038 | at most 1 mV | extracted residue path, `sample_period` |
-| Loop read against the model's recurrence, % | 3.8 | 3.8 | 5.6 | at most 25 % | extracted residue path and model, `sample_period` |
-| Loop read, 6 mismatch samples at ff, 105 C, % | 0.7 | | 19.8 | at most 25 % | extracted residue path and model, `sample_period` |
+| Held-residue drift, first to fourth fine conversion, mV | 0.007 | 0.018 | 0.049 | at most 1 mV | extracted residue path, `sample_period` |
+| Held-residue drift, 6 mismatch samples at ff, 105 C, mV | 0.034 | | 0.040 | at most 1 mV | extracted residue path, `sample_period` |
+| Loop read against the model's recurrence, each corner at its own temperature, % | 3.3 | 3.3 | 4.1 | at most 25 % | extracted residue path and model, `sample_period` |
+| Loop read, 6 mismatch samples at ff, 105 C, % | 0.5 | | 4.6 | at most 25 % | extracted residue path and model, `sample_period` |
 | FIA gain error after one trim at 27 C, % | 0 | 0 | 4.96 | at most 8 % | extracted FIA and loop filter, `fia_trim` |
+| FIA gain error after one trim, crossings fs at 1.62 V, -40 C and 1.98 V, 105 C, % | 3.65 | | 6.26 | at most 8 % | extracted FIA and loop filter, `fia_trim` in `signoff/residue.toml` |
 | FIA gain error after trim, 6 mismatch samples at ss, -40 C, % | 0.64 | | 5.56 | at most 8 % | extracted FIA and loop filter, `fia_trim` (trim searched for each sample) |
-| Buffer small-signal gain over 0.1 to 0.3 V | 0.959 | 0.997 | 0.998 | at least 0.9 | extracted buffer, `buffer` in `signoff run signoff/residue.toml` (tt, ss_cold, ff_hot and the crossings fs_1v62_cold and fs_1v98_hot) |
-| Buffer loop phase margin, degrees | 67.5 | 70.5 | 74.4 | at least 60 | extracted buffer, `buffer` in `signoff run signoff/residue.toml` (the same five corners) |
-| Loop gain A | 0.53 | 0.59 | 0.59 | 0.5 to 1.1 | model, from the block benches in `sample_period` |
-| Loop gain A, 6 mismatch samples at ff, 105 C | 0.53 | | 0.59 | 0.5 to 1.1 | model, from the block benches in `sample_period` |
-| Analog supply power, tt, 50 kS/s, uW | 16.1 | 16.1 | 16.2 | | extracted residue path, `conversion` |
+| Buffer small-signal gain over 0.1 to 0.3 V | 0.984 | 0.997 | 0.998 | at least 0.9 | extracted buffer, `buffer` |
+| Buffer small-signal gain, crossings fs at 1.62 V, -40 C and 1.98 V, 105 C | 0.959 | | 0.998 | at least 0.9 | extracted buffer, `buffer` in `signoff/residue.toml` |
+| Buffer loop phase margin, degrees | 67.5 | 70.5 | 72.7 | at least 60 | extracted buffer, `buffer` |
+| Buffer loop phase margin at the same crossings, degrees | 67.5 | | 74.4 | at least 60 | extracted buffer, `buffer` in `signoff/residue.toml` |
+| CDAC settling of the MSB move in half a clock, crossing fs at 1.62 V, -40 C, mV | | 0.0018 | | at most 0.29 mV | CDAC schematic loaded by the extracted FIA, `cdac_settle` in `signoff/residue.toml` |
+| Loop gain A | 0.53 | 0.60 | 0.60 | 0.5 to 1.1 | model, from the block benches in `sample_period` |
+| Loop gain A, 6 mismatch samples at ff, 105 C | 0.54 | | 0.59 | 0.5 to 1.1 | model, from the block benches in `sample_period` |
+| Analog supply power, tt, 50 kS/s, uW | 16.9 | 16.9 | 17.1 | | extracted residue path, `conversion` |
 | Reference power, charge at 1.8 V, tt, 50 kS/s, uW | 8.9 | 9.9 | 9.9 | | extracted residue path, `conversion` |
 | Comparator offset before trim, input referred, 16 samples at tt, mV | -14.6 (3 sigma) | | 18.4 (3 sigma) | stretch, quoted only | schematic, `offset` |
 | Over-range +1.3 V, then 0.0371 V, tt | 4095 | 2111 | | next code equal to the model's (2111) | schematic and model, `overrange` (`make overrange`, an earlier run before the residue path was drawn) |
 
-The power row of the specification counts the control logic too, which draws no current in ngspice, so that row stays open until the synthesised logic's share is added. Analog and reference power together are about 26 uW against the 150 uW limit. The fine code error runs the model's fine search on each conversion's measured held residue and held loop read, with the comparator offset that the offset bench measures at the same corner and sample, because a free-running noise-shaped loop turns a tenth of an LSB into whole-code differences; the free-running difference is printed beside it. The loop-read check runs the loop filter's recurrence, with its measured coefficients, on the FIA's measured output after each pass, and compares the second pair's voltage after each read with it. A dead loop reads 100 % there.
+The power row of the specification counts the control logic too, which draws no current in ngspice, so that row stays open until the synthesised logic's share is added. Analog and reference power together are about 27 uW against the 150 uW limit. The fine code error runs the model's fine search on each conversion's measured held residue and held loop read, with the comparator offset that the offset bench measures at the same corner and sample, because a free-running noise-shaped loop turns a tenth of an LSB into whole-code differences; the free-running difference is printed beside it. The loop-read check runs the loop filter's recurrence, with its measured coefficients, on the FIA's measured output after each pass, and compares the second pair's voltage after each read with it. A dead loop reads 100 % there.
 
 ### Mismatch
 
-Mismatch runs with fixed seeds. The held-residue drift, the fine codes and the loop read share six samples at ff and 105 C, the FIA gain after trim has six at ss and -40 C with the trim searched for each, and the comparator offset has sixteen at tt. Across the six samples at ff and 105 C the loop gain A moves from 0.53 to 0.59 around its 0.56 without mismatch, because the comparator's second-pair weight and the FIA's gain each move by a few percent; it stays inside the loop's window of 0.5 to 1.1. The comparator is the first device in the core and in its own benches, so a sample draws the same comparator mismatch in both: the `sample_period` bench prints one input device's threshold shift from the converter deck and from the offset bench, and they agree on every sample (for example -7.114 mV in both on sample 1).
+Mismatch runs with fixed seeds. The held-residue drift, the fine codes and the loop read share six samples at ff and 105 C, the FIA gain after trim has six at ss and -40 C with the trim searched for each, and the comparator offset has sixteen at tt. Across the six samples at ff and 105 C the loop gain A moves from 0.54 to 0.59 around its 0.56 without mismatch, because the comparator's second-pair weight and the FIA's gain each move by a few percent; it stays inside the loop's window of 0.5 to 1.1. The comparator is the first device in the core and in its own benches, so a sample draws the same comparator mismatch in both: the `sample_period` bench prints one input device's threshold shift from the converter deck and from the offset bench, and they agree on every sample (for example -7.114 mV in both on sample 1).
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench once at fourteen crossings of the ranges that the locked corners leave out, and writes every figure to `doc/crossings.rst`. Two blocks failed there and were mended. The CDAC missed 13-bit settling at fs (slow nfets, fast pfets), 1.62 V and -40 C, because its narrow fine vcm switches held a kicked plate too weakly; they are now 2 um, and the case is the row `cdac_settle_crossing` of `signoff/residue.toml`. The buffer's gain fell to 0.63 at fs, 1.98 V and 105 C, because its follower went into triode with a bias current that fell where the pfets are fast; the bias now comes from a supply-referenced pfet through a mirror, which gives a gain of 0.959 or more and a phase margin of 65 degrees or more at every crossing, extracted, and that crossing is a corner of `signoff/residue.toml`. The FIA's reservoir bottom stays above -0.11 V and its pfet sources at most 0.12 V above their well at every crossing.
+`make crossings` runs each block's shortest bench once at fourteen crossings of the ranges that the locked corners leave out, and writes every figure to `doc/crossings.rst`. Two blocks failed there and were mended. The CDAC missed 13-bit settling at fs (slow nfets, fast pfets), 1.62 V and -40 C, because its narrow fine vcm switches held a kicked plate too weakly; they are now 2 um, and the case is the row `cdac_settle_crossing` of `signoff/residue.toml`. The buffer's gain fell to 0.63 at fs, 1.98 V and 105 C, because its follower went into triode with a bias current that fell where the pfets are fast; the bias now comes from a supply-referenced pfet through a mirror, which gives a gain of 0.959 or more and a phase margin of 65 degrees or more at every crossing, extracted, and that crossing is a corner of `signoff/residue.toml`. Nothing else missed its budget: the FIA's reservoir bottom stays above -0.11 V and its pfet sources at most 0.07 V above their well, the FIA's gain after trim moves by at most 6.7 %, the comparator's weight stays within 0.56 to 0.71 with 0.5 mV decisions within 1.8 ns, and the loop filter's coefficients move by at most a few percent.
 
 ### Run time
 
@@ -62,7 +66,7 @@ One conversion is the longest run. Its CPU time at tt, 20 MHz, 0.0371 V:
 | schematic | trapezoidal, 5 ns step cap, KLU | 539 s | the same deck by hand, beside two other conversions |
 | extracted residue path | trapezoidal, 5 ns step cap, KLU | 590 s | the deck of `make convert` by hand, alone on an idle machine |
 
-Both schematic runs gave the code 2111, and a sample period on the same netlist gave the same coarse and fine codes with every residue and read within 1.2 uV differential. All three gave the code 2111. Beside other jobs the same extracted conversion took 602 to 682 s. @CI_TIME@
+All three gave the code 2111, and a sample period on the schematic gave the same coarse and fine codes with both settings, with every residue and read within 1.2 uV differential. Beside other jobs the same extracted conversion took 602 to 682 s, and in the CI run, with every core busy, the six extracted conversions took 545 to 643 s each. That CI run took 1868 s (31 minutes) on 8 cores, from installing to the pending list, and ended with `SIGNOFF OPEN` for `signoff/maazo.toml`, every open item on the pending list, and `SIGNOFF PASS` for `signoff/residue.toml`.
 
 ## Drawn residue path
 
