@@ -3,7 +3,6 @@
 import argparse
 import pathlib
 import subprocess
-import sys
 import tomllib
 
 import spice

@@ -80,16 +80,20 @@ def expand(text, netlist=None):
     defined = set()
     if netlist is not None:
         defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", pathlib.Path(netlist).read_text())}
-    lines = []
-    for line in text.splitlines():
-        match = re.match(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.I)
-        if not match:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-        elif match.group(1).startswith("cells/") and pathlib.Path(match.group(1)).stem.lower() in defined:
-            lines.append(f"* {match.group(1)} comes from the netlist")
-        else:
-            lines.append(expand((ROOT / match.group(1)).read_text(), netlist))
-    return "\n".join(lines)
+
+    def inline(text):
+        lines = []
+        for line in text.splitlines():
+            match = re.match(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.I)
+            if not match:
+                lines.append(line.replace("$ROOT", str(ROOT)))
+            elif match.group(1).startswith("cells/") and pathlib.Path(match.group(1)).stem.lower() in defined:
+                lines.append(f"* {match.group(1)} comes from the netlist")
+            else:
+                lines.append(inline((ROOT / match.group(1)).read_text()))
+        return "\n".join(lines)
+
+    return inline(text)
 
 
 def start(environment, name, body, header=None, parameters=None):

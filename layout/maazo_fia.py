@@ -196,16 +196,9 @@ TWINS = {"inp", "inn", "outp", "outn", "coupled_p", "coupled_n"}
 
 
 def capacitor(x, y, size, tab=None):
-    """Draw a cap_mim_m3_1 with capm's lower left at (x, y) and a met3 tab of its bottom plate on one side."""
-    # sk.mim would put a met4 strip on the tab, which blocks the met4 joins between top plates
-    sk.rect(top, "capm", x, y, x + size, y + size)
-    plate = sk.rect(top, "met4", x + 0.195, y + 0.195, x + size - 0.195, y + size - 0.195)
-    for column in sk.contacts(size, 0.4, 0.4, 0.2):
-        for row in sk.contacts(size, 0.4, 0.4, 0.2):
-            sk.rect(top, "via3", x + column, y + row, x + column + 0.2, y + row + 0.2)
-    grow = {side: (1.66 if side == tab else 0.2) for side in ("left", "bottom", "right", "top")}
-    sk.rect(top, "met3", x - grow["left"], y - grow["bottom"], x + size + grow["right"], y + size + grow["top"])
-    return plate
+    """Draw a square cap_mim_m3_1 with a met3 tab of its bottom plate on one side; return its top plate."""
+    # Leave out sk.mim's met4 strip on the tab, which blocks the met4 joins between top plates
+    return sk.mim_plates(top, x, y, size, size, tab)["top"]
 
 
 def stub(net, x, y, reach, width=0.26):

@@ -51,17 +51,6 @@ CROSS = {"p": 1.5, "n": 0.5}  # heights on the transfer strip where each side cr
 GROUPS = ["share1_on", "read_on", "read_off", "clear_on"]
 
 
-def capacitor(cell, x, y, size):
-    """Draw a square cap_mim_m3_1 with its capm's lower left at (x, y); return plates."""
-    sk.rect(cell, "capm", x, y, x + size, y + size)
-    bottom = sk.rect(cell, "met3", x - 0.2, y - 0.2, x + size + 0.2, y + size + 0.2)
-    top = sk.rect(cell, "met4", x + 0.195, y + 0.195, x + size - 0.195, y + size - 0.195)
-    for column in sk.contacts(size, 0.4, 0.4, 0.2):
-        for row in sk.contacts(size, 0.4, 0.4, 0.2):
-            sk.rect(cell, "via3", x + column, y + row, x + column + 0.2, y + row + 0.2)
-    return top, bottom
-
-
 def small_via(cell, x, y):
     """Draw a via1 with small pads, for strips closer than the shared pads allow."""
     sk.rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
@@ -108,7 +97,8 @@ for (name, kind, width, gate, left, right), y in zip(ROWS, heights):
 # Draw the capacitors and reach their spines
 plates = {}
 for top_net, bottom_net, size, (x, y), top_height, bottom_height in CAPS:
-    plate, bottom = capacitor(half, x, y, size)
+    drawn = sk.mim_plates(half, x, y, size, size)
+    plate, bottom = drawn["top"], drawn["bottom_met3"]
     plates[top_net] = (plate, bottom)
     sk.rect(half, "met4", plate.right, top_height - 0.25, SPINES[top_net] + 0.25, top_height + 0.25)
     sk.via(half, SPINES[top_net], top_height, "met2", "met4")

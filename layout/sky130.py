@@ -227,6 +227,22 @@ def tap(cell, kind, x1, y1, x2, y2, metal=True, well=False):
     return {"li1": li, "met1": pad, "box": whole}
 
 
+def mim_plates(cell, x, y, w, l, tab=None):
+    """Draw a cap_mim_m3_1 of w by l with its capm's lower left at (x, y), and no contact strip.
+
+    The met4 top plate is covered with via3; the met3 bottom plate encloses capm by 0.2 and reaches 1.66 past it
+    on the tab side ("left", "right", "bottom" or "top"), if any. Returns boxes top and bottom_met3.
+    """
+    rect(cell, "capm", x, y, x + w, y + l)
+    top = rect(cell, "met4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+    for column in contacts(w, 0.4, 0.4, 0.2):
+        for row in contacts(l, 0.4, 0.4, 0.2):
+            rect(cell, "via3", x + column, y + row, x + column + 0.2, y + row + 0.2)
+    grow = {side: (1.66 if side == tab else 0.2) for side in ("left", "bottom", "right", "top")}
+    plate = rect(cell, "met3", x - grow["left"], y - grow["bottom"], x + w + grow["right"], y + l + grow["top"])
+    return {"top": top, "bottom_met3": plate}
+
+
 def mim(cell, x, y, w, l, side="right"):
     """Draw a cap_mim_m3_1 of w by l with its capm's lower left at (x, y).
 
@@ -234,23 +250,17 @@ def mim(cell, x, y, w, l, side="right"):
     "left"), where a met4 strip contacts it. Returns boxes top (met4 plate),
     bottom (met4 strip), bottom_met3 and box.
     """
-    rect(cell, "capm", x, y, x + w, y + l)
-    top = rect(cell, "met4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+    plates = mim_plates(cell, x, y, w, l, side)
     if side == "right":
-        plate = rect(cell, "met3", x - 0.2, y - 0.2, x + w + 1.66, y + l + 0.2)
         strip = rect(cell, "met4", x + w + 1.16, y - 0.14, x + w + 1.64, y + l + 0.14)
     else:
-        plate = rect(cell, "met3", x - 1.66, y - 0.2, x + w + 0.2, y + l + 0.2)
         strip = rect(cell, "met4", x - 1.64, y - 0.14, x - 1.16, y + l + 0.14)
 
-    # Cover the top plate and the strip with via3
-    for column in contacts(w, 0.4, 0.4, 0.2):
-        for row in contacts(l, 0.4, 0.4, 0.2):
-            rect(cell, "via3", x + column, y + row, x + column + 0.2, y + row + 0.2)
+    # Join the strip to the plate with via3
     middle = (strip.left + strip.right) / 2
     for row in contacts(l, 0.4, 0.4, 0.2):
         rect(cell, "via3", middle - 0.1, y + row, middle + 0.1, y + row + 0.2)
-    return {"top": top, "bottom": strip, "bottom_met3": plate, "box": plate}
+    return {"top": plates["top"], "bottom": strip, "bottom_met3": plates["bottom_met3"], "box": plates["bottom_met3"]}
 
 
 def label(cell, metal, x, y, text, pin=None):
