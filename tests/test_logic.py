@@ -10,6 +10,7 @@ from conftest import ROOT
 from maazo import weights
 
 import logic_bench
+import logic_reset
 import spice
 
 GOOD = """\
@@ -21,6 +22,8 @@ result 1 0000000000x0
 done
 maazo_control_bench.sv:115: $finish called at 1030200000 (1ps)
 """
+
+RESETS = "".join(f"reset {label} 0\n" for label in logic_reset.RESETS) + "done\n"
 
 
 def run_bench(script, folder, *arguments):
@@ -84,6 +87,22 @@ def test_inputs_reach_both_ends_and_over_range():
         assert any(abs(values[index + 1]) <= 1.2 for index, value in enumerate(values[:-1]) if value == over)
 
 
+def test_reset_test_refuses_missing_or_garbled_reports():
+    assert all(names == [] for names in logic_reset.parse(RESETS).values())
+    assert logic_reset.parse(RESETS.replace("reset power_up 0", "reset power_up 2 code[0] valid"))["power_up"] == \
+        ["code[0]", "valid"]
+    with pytest.raises(spice.BenchError, match="no report"):
+        logic_reset.parse(RESETS.replace("reset mid_fine 0\n", ""))
+    with pytest.raises(spice.BenchError, match="unexpected"):
+        logic_reset.parse(RESETS.replace("reset power_up 0", "reset power_up 2 valid"))
+    with pytest.raises(spice.BenchError, match="unreadable"):
+        logic_reset.parse(RESETS.replace("reset power_up 0", "reset power_up none"))
+    with pytest.raises(spice.BenchError, match="before its end"):
+        logic_reset.parse(RESETS.replace("done\n", ""))
+    with pytest.raises(spice.BenchError, match="timed out"):
+        logic_reset.parse("timeout\n")
+
+
 def test_a_bench_that_does_not_build_is_an_error(tmp_path):
     broken = tmp_path / "broken.sv"
     broken.write_text("module broken; initial undefined_task(); endmodule\n")
@@ -102,3 +121,10 @@ def test_logic_bench_fails_on_an_unreadable_parameter_file(tmp_path):
     result = run_bench("logic_bench.py", tmp_path, str(ROOT / "tests" / "cases" / "garbled_parameters.json"))
     assert result.returncode != 0
     assert result.stderr.startswith("error: ") and "failures" not in result.stdout
+
+
+def test_logic_leaves_no_output_unknown_after_reset(tmp_path):
+    result = run_bench("logic_reset.py", tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[-1] == "unknowns = 0"
