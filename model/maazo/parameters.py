@@ -4,6 +4,8 @@ import json
 import math
 from dataclasses import MISSING, dataclass, fields
 
+PASSES = 4
+
 
 class ParameterError(ValueError):
     """A parameter file that is missing, unreadable or out of range."""
@@ -25,6 +27,17 @@ class Parameters:
     read_loss1: float = 0.0          # s1 lost to the read load, per volt read
     read_loss2: float = 0.0          # s2 lost to the read load, per volt read
     comparator_offset: float = 0.0   # at the top plates, V
+    fia_pass_gains: tuple = None     # FIA gain in the first to fourth pass of a sample, default fia_gain
+    residue_drift: float = 0.0       # held residue, fourth fine conversion less first, differential, V
+    array_noise: float = 0.0         # sampled kT/C of the array, top plates, V rms
+    top_reset_noise: float = 0.0     # kT/C of the top-plate reset, top plates, V rms
+    integrator1_noise: float = 0.0   # added to s1 at each share, V rms
+    integrator2_noise: float = 0.0   # added to s2 at each share, V rms
+    fia_bias_noise: float = 0.0      # sampled kT/C of the FIA's pfet bias, FIA input, V rms
+    fia_noise: float = 0.0           # FIA input referred, each pass, V rms
+    comparator_noise: float = 0.0    # top plates, each decision, V rms
+    buffer_noise: float = 0.0        # comparator second pair, each read, V rms
+    mismatch_seed: int = None        # seed of the CDAC mismatch draw, none for no mismatch
 
     @property
     def attenuation(self):
@@ -37,6 +50,14 @@ class Parameters:
         return (self.comparator_weight * self.buffer_gain * self.fia_gain
                 * self.integrator1_take * self.read_gain1)
 
+    @property
+    def pass_gains(self):
+        """FIA gain in each pass of one sample."""
+        return (self.fia_gain,) * PASSES if self.fia_pass_gains is None else self.fia_pass_gains
+
+
+NOISE_TERMS = ("array_noise", "top_reset_noise", "integrator1_noise", "integrator2_noise",
+               "fia_bias_noise", "fia_noise", "comparator_noise", "buffer_noise")
 
 RANGES = {
     "unit_capacitance": (10e-15, 1e-12),
@@ -53,7 +74,35 @@ RANGES = {
     "read_loss1": (0.0, 1.0),
     "read_loss2": (0.0, 1.0),
     "comparator_offset": (-0.1, 0.1),
+    "fia_pass_gains": (0.5, 50.0),
+    "residue_drift": (-0.1, 0.1),
+    "mismatch_seed": (0, 2 ** 63 - 1),
+    **{term: (0.0, 0.05) for term in NOISE_TERMS},
 }
+
+
+def checked_number(name, value):
+    """Return a finite number inside its range, or raise."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"parameter {name} is not a finite number: {value!r}")
+    low, high = RANGES[name]
+    if not low <= value <= high:
+        raise ParameterError(f"parameter {name} = {value} lies outside {low} to {high}")
+    return float(value)
+
+
+def checked_value(name, value):
+    """Check one field by its kind."""
+    if name == "fia_pass_gains":
+        if not isinstance(value, list) or len(value) != PASSES:
+            raise ParameterError(f"parameter {name} must be a list of {PASSES} gains: {value!r}")
+        return tuple(checked_number(name, gain) for gain in value)
+    if name == "mismatch_seed":
+        low, high = RANGES[name]
+        if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+            raise ParameterError(f"parameter {name} is not an integer from {low} to {high}: {value!r}")
+        return value
+    return checked_number(name, value)
 
 
 def from_mapping(values):
@@ -66,17 +115,12 @@ def from_mapping(values):
         raise ParameterError(f"unknown parameters: {', '.join(unknown)}")
     checked = {}
     for field in fields(Parameters):
-        if field.name not in values:
+        # Take a null optional field as absent
+        if values.get(field.name) is None:
             if field.default is not MISSING:
                 continue
             raise ParameterError(f"missing parameter: {field.name}")
-        value = values[field.name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ParameterError(f"parameter {field.name} is not a finite number: {value!r}")
-        low, high = RANGES[field.name]
-        if not low <= value <= high:
-            raise ParameterError(f"parameter {field.name} = {value} lies outside {low} to {high}")
-        checked[field.name] = float(value)
+        checked[field.name] = checked_value(field.name, values[field.name])
     return Parameters(**checked)
 
 
@@ -92,8 +136,17 @@ def load(path):
     return from_mapping(values)
 
 
+def to_mapping(parameters):
+    """Return the fields as a JSON object, leaving out those that are unset."""
+    values = {}
+    for field in fields(Parameters):
+        value = getattr(parameters, field.name)
+        if value is not None:
+            values[field.name] = list(value) if isinstance(value, tuple) else value
+    return values
+
+
 def save(parameters, path):
     with open(path, "w") as handle:
-        json.dump({field.name: getattr(parameters, field.name) for field in fields(Parameters)},
-                  handle, indent=2)
+        json.dump(to_mapping(parameters), handle, indent=2)
         handle.write("\n")
