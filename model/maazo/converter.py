@@ -4,13 +4,18 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from . import cdac
 from . import weights as weighting
+from .cdac import FULL_SCALE
 
 SAMPLES = 8
 FINE_PER_SAMPLE = 4
-FULL_SCALE = 2.4
-COARSE_STEPS = FULL_SCALE / 2 * np.array([1 / 2, 1 / 4, 1 / 8, 1 / 16, 1 / 32])     # 600 mV to 37.5 mV
-FINE_STEPS = FULL_SCALE / 512 * np.array([16, 8, 4, 2, 1, 1 / 2])                     # 75 mV to 2.34 mV
+CLOCK = 20e6                         # Hz
+CLOCKS_PER_SAMPLE = 50
+SAMPLE_CLOCK = 6                     # the bottom plates open at the start of the coarse search
+CLOCKS_PER_CONVERSION = SAMPLES * CLOCKS_PER_SAMPLE
+CODE_LSB = FULL_SCALE / 4096
+SAMPLING_UNITS = 32                  # C1 that sample the input on each side
 
 
 @dataclass
@@ -29,41 +34,63 @@ class Record:
     second_pair: list = field(default_factory=list)     # second-pair differential after each read, V
     residues: list = field(default_factory=list)        # top-plate residue after each sixth decision, V
     accumulator: int = 0
+    estimate: float = 0.0                               # unrounded weighted estimate of the input, V
 
 
-def search(start, steps, attenuation, second_pair, parameters):
+class Noise:
+    """Draws of each noise term from one seeded generator."""
+
+    BLOCK = 4096
+
+    def __init__(self, parameters, generator=None):
+        self.parameters = parameters
+        self.generator = generator
+        self.normals = []
+
+    def __call__(self, term):
+        """Return one draw of a term, or zero when the term or the generator is absent."""
+        sigma = getattr(self.parameters, term)
+        if sigma == 0.0 or self.generator is None:
+            return 0.0
+
+        # Draw normals in blocks, because a scalar draw costs as much as a block of a hundred
+        if not self.normals:
+            self.normals = self.generator.standard_normal(self.BLOCK).tolist()
+        return sigma * self.normals.pop()
+
+
+def search(start, steps, second_pair, parameters, noise=None):
     """Run one SAR search on the top plates; return bits and the final top-plate voltage."""
+    noise = Noise(parameters) if noise is None else noise
     top = start
     bits = []
     for step in steps:
-        outp = top + parameters.comparator_weight * second_pair + parameters.comparator_offset > 0
+        outp = (top + parameters.comparator_weight * second_pair + parameters.comparator_offset
+                + noise("comparator_noise")) > 0
         bit = 0 if outp else 1
-        top += attenuation * step * (1 if bit else -1)
+        top += step * (1 if bit else -1)
         bits.append(bit)
     return bits, top
 
 
-def advance_loop(state, residue, parameters):
-    """Amplify the residue, share it into both integrators and read them; return the read."""
-    return share_and_read(state, parameters.fia_gain * residue, parameters)
-
-
-def share_and_read(state, load, parameters):
+def share_and_read(state, load, parameters, noise=None):
     """Share the FIA's load voltage into both integrators and read them; return the read."""
+    noise = Noise(parameters) if noise is None else noise
     state.integrator1 = (parameters.integrator1_keep * state.integrator1
-                         + parameters.integrator1_take * load)
+                         + parameters.integrator1_take * load + noise("integrator1_noise"))
     state.integrator2 = (parameters.integrator2_keep * state.integrator2
-                         + parameters.integrator2_take * state.integrator1)
+                         + parameters.integrator2_take * state.integrator1 + noise("integrator2_noise"))
     filter_output = parameters.read_gain1 * state.integrator1 + parameters.read_gain2 * state.integrator2
     state.integrator1 -= parameters.read_loss1 * filter_output
     state.integrator2 -= parameters.read_loss2 * filter_output
-    state.read = parameters.buffer_gain * filter_output
+    state.read = parameters.buffer_gain * filter_output + noise("buffer_noise")
     return state.read
 
 
-def fine_search(held, second_pair, parameters):
+def fine_search(held, second_pair, parameters, steps=None):
     """Return the fine code that the SAR finds from a held top-plate residue and loop read."""
-    bits, _ = search(held, FINE_STEPS, parameters.attenuation, second_pair, parameters)
+    steps = cdac.steps(parameters) if steps is None else steps
+    bits, _ = search(held, steps.fine, second_pair, parameters)
     return bits_to_code(bits)
 
 
@@ -74,45 +101,93 @@ def bits_to_code(bits):
     return code
 
 
-def convert(vin, parameters, state=None, record=None):
-    """Convert one differential input the way the circuit and the logic do."""
+def sample_inputs(vin):
+    """Return the input at each sampling instant, from one DC input or eight."""
+    inputs = np.asarray(vin, dtype=float)
+    if inputs.ndim == 0:
+        return [float(inputs)] * SAMPLES
+    if inputs.shape != (SAMPLES,):
+        raise ValueError(f"a conversion takes one input or {SAMPLES}, not {inputs.size}")
+    return inputs.tolist()
+
+
+def sampling_times(conversion):
+    """Sampling instants of one conversion, counted from the first conversion's start, s."""
+    clocks = CLOCKS_PER_CONVERSION * conversion + CLOCKS_PER_SAMPLE * np.arange(SAMPLES) + SAMPLE_CLOCK
+    return clocks / CLOCK
+
+
+def estimate_from_accumulator(accumulator, weights=weighting.WEIGHTS):
+    """Input that the unrounded accumulator stands for, V, on the same scale as the code."""
+    codes = accumulator * 8 / sum(weights) - weighting.CODE_OFFSET
+    return codes * CODE_LSB - FULL_SCALE / 2
+
+
+def convert(vin, parameters, state=None, record=None, generator=None, steps=None):
+    """Convert one differential input, or eight one a sample, the way the circuit and the logic do.
+
+    Noise is drawn only from the generator passed in; without one the conversion is noiseless.
+    The CDAC follows the parameters' mismatch seed unless other steps are passed in.
+    """
     state = LoopState() if state is None else state
     record = Record() if record is None else record
-    attenuation = parameters.attenuation
+    steps = cdac.steps(parameters) if steps is None else steps
+    noise = Noise(parameters, generator)
+    inputs = sample_inputs(vin)
     accumulator = 0
     estimate_index = 0
     for sample in range(SAMPLES):
         # Sample on the bottom plates, inverted onto the top plates
-        held = -attenuation * float(vin)
+        held = -steps.sampling * inputs[sample] + noise("array_noise") + noise("top_reset_noise")
 
         # Search the coarse section
-        coarse_bits, coarse_top = search(held, COARSE_STEPS, attenuation, state.read, parameters)
+        coarse_bits, coarse_top = search(held, steps.coarse, state.read, parameters, noise)
         coarse_code = bits_to_code(coarse_bits)
         record.coarse_codes.append(coarse_code)
 
-        for _ in range(FINE_PER_SAMPLE):
-            # Search the fine section with the held loop read
-            fine_bits, residue = search(coarse_top, FINE_STEPS, attenuation, state.read, parameters)
+        # Sample the FIA's bias once for all four passes
+        bias = noise("fia_bias_noise")
+
+        for fine_pass, fia_gain in enumerate(parameters.pass_gains):
+            # Search the fine section from the drifted residue with the held loop read
+            start = coarse_top + parameters.residue_drift * fine_pass / (FINE_PER_SAMPLE - 1)
+            fine_bits, residue = search(start, steps.fine, state.read, parameters, noise)
             fine_code = bits_to_code(fine_bits)
             record.fine_codes.append(fine_code)
             record.residues.append(residue)
 
-            record.second_pair.append(advance_loop(state, residue, parameters))
+            # Amplify into the loop filter and read it
+            load = fia_gain * (residue + bias + noise("fia_noise"))
+            record.second_pair.append(share_and_read(state, load, parameters, noise))
 
             # Accumulate the weighted estimate
             estimate = 16 * coarse_code + fine_code
             accumulator += weighting.WEIGHTS[estimate_index] * estimate
             estimate_index += 1
 
-    # Clear the loop at the conversion's end
+    # Clear the loop at the conversion's end and read it afresh
     state.integrator1 = 0.0
     state.integrator2 = 0.0
-    state.read = 0.0
+    state.read = noise("buffer_noise")
     record.accumulator = accumulator
     record.code = weighting.code_from_accumulator(accumulator)
+    record.estimate = estimate_from_accumulator(accumulator)
     return record
 
 
 def ideal_code(vin):
     """The 12-bit code of an ideal quantizer: 0 at -1.2 V, 4095 at +1.2 V."""
     return int(np.clip(np.floor((vin + FULL_SCALE / 2) / FULL_SCALE * 4096), 0, 4095))
+
+
+def input_charge(parameters, vin=FULL_SCALE / 2):
+    """Charge that one input pin delivers in a conversion, against resampling every fine cycle, C.
+
+    Each sampling charges the 32 C1 of one side from vcm to that side's input, half the
+    differential input.
+    """
+    per_sampling = SAMPLING_UNITS * parameters.unit_capacitance * abs(vin) / 2
+    per_conversion = SAMPLES * per_sampling
+    resampling = SAMPLES * FINE_PER_SAMPLE * per_sampling
+    return {"input_charge_c": per_conversion, "input_charge_resampling_c": resampling,
+            "input_charge_ratio": per_conversion / resampling}
