@@ -92,7 +92,7 @@ def systemverilog(weights=WEIGHTS):
 
 if __name__ == "__main__":
     target = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path("logic/maazo_weights.sv")
-    print(f"checking the taper against the planned noise transfer function")
+    print("checking the taper against the planned noise transfer function")
     if tuple(choose_taper()) != WEIGHTS:
         sys.exit("error: the chosen taper differs from WEIGHTS")
     target.write_text(systemverilog())
