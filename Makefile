@@ -7,7 +7,7 @@ CORNER ?= tt
 
 LOGIC_SOURCES = logic/maazo_weights.sv logic/maazo_control.sv logic/maazo_cosim.sv
 
-.PHONY: all logic layout pictures weights test convert sample-period signoff overrange crossings clean
+.PHONY: all logic layout pictures datasheet weights test convert sample-period signoff overrange crossings clean
 
 DRAWN = maazo_fia maazo_loop_filter maazo_buffer
 
@@ -65,3 +65,7 @@ pictures: $(DRAWN:%=doc/%.png)
 
 doc/%.png: build/gds/%.gds layout/picture.py
 	$(LAYOUT_PYTHON) layout/picture.py $< $@
+
+# Write the datasheet's and README's figures and curves from the last signoff run
+datasheet: pictures
+	$(PYTHON) doc/generate.py

@@ -189,18 +189,17 @@ def test_cdac_table_matches_the_cell():
     assert sum(count * value for _, count, _, _, value, samples in cdac.ARRAY if samples) == 32
     assert sum(count * value for _, count, *_, value, _ in cdac.ARRAY) == 35
 
-    # Check each value in C1 against the kit's area and fringe at typical, 2 fF/um2 and 0.19 fF/um
+    # Check each value in C1 against the kit's area at typical, 2 fF/um2 with 0.15 um added to each side
     def kit_capacitance(width, length):
-        width, length = width - 0.025, length - 0.025
-        return 2.0 * width * length + 0.19 * 2 * (width + length)
+        return 2.0 * (width + 0.15) * (length + 0.15)
     for group, count, width, length, value, _ in cdac.ARRAY:
         assert kit_capacitance(width, length) / kit_capacitance(8, 8) == pytest.approx(value, rel=0.01), group
 
 
 def test_kit_mismatch_of_a_unit():
     print("checking the kit's deviation of one unit")
-    assert cdac.relative_sigma(8, 8) == pytest.approx(0.028 / 7.975)
-    assert cdac.relative_sigma(1.89, 1.89) > 4 * cdac.relative_sigma(8, 8)
+    assert cdac.relative_sigma(8, 8) == pytest.approx(0.0047 / 8.15)
+    assert cdac.relative_sigma(1.89, 1.89) == pytest.approx(cdac.relative_sigma(8, 8) * 8.15 / 2.04)
 
 
 def test_mismatch_repeats_at_a_seed_and_vanishes_at_zero(nominal):

@@ -31,12 +31,13 @@ COARSE_GROUPS = ("coarse4", "coarse3", "coarse2", "coarse1", "coarse0")
 FINE_GROUPS = ("fine5", "fine4", "fine3", "fine2", "fine1", "fine0")
 SIDES = ("positive", "negative")
 
-# Matching of cap_mim_m3_1 (SKY130 SPICE models, subcircuit sky130_fd_pr__cap_mim_m3_1, the
-# mismatch term of czero): sigma(C)/C = 0.01 * 2.8 / sqrt(wc * lc), with wc = w + m3_dw + tol_m3
-# in um. The typical corner has m3_dw = -0.025 um (SKY130 SPICE models, resistor and capacitor
-# parameters) and tol_m3 = 0.
-MIM_MATCHING = 0.01 * 2.8            # um
-MIM_WIDTH_CHANGE = -0.025            # m3_dw at typical, um
+# Matching of cap_mim_m3_1 as the benches simulate it (SKY130 combined device models, subcircuit
+# sky130_fd_pr__cap_mim_m3_1 and the global parameter sw_mm_cmim, "MIM capacitor Ca CBCM data"):
+# sigma(C)/C = sw_mm_cmim / sqrt(wc * lc), with sw_mm_cmim = 4.7e-3 um and wc = w + sw_cap_mim_dw in um.
+# The typical corner has sw_cap_mim_dw = 0.15 um (its capacitor parameters). The kit's older ngspice
+# library gives a larger term, 2.8e-2 um, but the benches do not use that library.
+MIM_MATCHING = 4.7e-3                # um
+MIM_WIDTH_CHANGE = 0.15              # sw_cap_mim_dw at typical, um
 
 MISMATCH_SEED = 1
 

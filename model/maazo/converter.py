@@ -6,7 +6,7 @@ import numpy as np
 
 from . import cdac
 from . import weights as weighting
-from .cdac import FULL_SCALE
+from .cdac import COARSE_STEPS, FINE_STEPS, FULL_SCALE  # noqa: F401  (benches take the steps from here)
 
 SAMPLES = 8
 FINE_PER_SAMPLE = 4

@@ -1,0 +1,72 @@
+"""Converter model at one corner"""
+
+import dataclasses
+import sys
+
+import spice
+import characterise
+import fine_passes
+import measure
+import noise
+
+sys.path.insert(0, str(spice.ROOT / "model"))
+from maazo import budget, cdac, converter, spectrum  # noqa: E402
+from maazo import parameters as model_parameters  # noqa: E402
+
+
+def measured_parameters(environment):
+    """Run every block bench at this corner; return the model's parameters with noise, drift and mismatch."""
+    trim = characterise.trim_code(environment)
+
+    # Start the core's fine passes and the noise runs, then characterise the blocks meanwhile
+    passes = fine_passes.start(environment, trim)
+    noise_runs = noise.start(environment, trim)
+    base, _ = characterise.parameters(environment, trim)
+    spice.say(f"loop gain A {base.loop_gain:.3f} from the block benches")
+
+    pass_gains, drift = fine_passes.finish(passes, base.attenuation)
+    terms = noise.finish(environment, noise_runs, base, pass_gains)
+    values = {**dataclasses.asdict(base), **terms,
+              "fia_pass_gains": pass_gains,
+              "residue_drift": drift,
+              "mismatch_seed": cdac.MISMATCH_SEED}
+    try:
+        checked = model_parameters.from_mapping(values)
+    except model_parameters.ParameterError as error:
+        raise spice.BenchError(f"the benches gave unusable parameters: {error}") from None
+    model_parameters.save(checked, environment.folder / "model_parameters.json")
+    return checked
+
+
+def main():
+    environment = spice.Environment()
+    spice.say(f"model at {environment.corner}, {environment.temp:g} C, {environment.vdd:g} V")
+    parameters = measured_parameters(environment)
+    print(f"loop_gain = {parameters.loop_gain:.4f}")
+    for index, gain in enumerate(parameters.pass_gains):
+        print(f"fia_pass{index + 1}_gain = {gain:.4f}")
+    print(f"residue_drift_uv = {parameters.residue_drift * 1e6:.2f}")
+
+    # Convert the sine with every source on
+    frequency = spectrum.input_frequency()
+    spice.say(f"converting a {spectrum.AMPLITUDE_DBFS:g} dBFS sine of {frequency:.1f} Hz, bin {spectrum.CYCLES} of "
+              f"{spectrum.CONVERSIONS} conversions, {spectrum.WINDOW} window, noise seed {spectrum.NOISE_SEED}, "
+              f"CDAC mismatch at seed {parameters.mismatch_seed}")
+    print(f"sndr_db = {spectrum.sndr_db(parameters):.2f}")
+    noiseless = budget.quiet(parameters)
+    print(f"sndr_noiseless_db = {spectrum.sndr_db(noiseless):.2f}")
+
+    # Split the error by source, input referred
+    spice.say("splitting the error by source, each alone at "
+              f"{budget.FACTOR:g} times its value; the noise of the clocked blocks is an estimate from .noise")
+    for name, value in budget.noise_budget(parameters).items():
+        print(f"{name} = {value:.1f}")
+
+    # Compare the input charge with resampling on every fine cycle
+    spice.say("charge from one input pin per conversion at full scale, against 32 samplings")
+    for name, value in converter.input_charge(parameters).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    spice.command(main, (measure.MeasureError,))

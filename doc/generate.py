@@ -1,0 +1,272 @@
+"""Datasheet tables and plots"""
+
+import csv
+import json
+import pathlib
+import re
+import subprocess
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from maazo import parameters as model_parameters  # noqa: E402
+from maazo import spectrum  # noqa: E402
+
+RUNS = ROOT / "build" / "signoff"
+TYPICAL = ("tt temp=27", "tt vin=0.0371", "tt")
+MODEL_SOURCE = "model, parameters from the block benches with the residue path extracted, `model`"
+MIXED = "transistors, residue path extracted"
+LAYOUT = "extracted layout"
+
+# Each line of the electrical table: parameter, configuration, row, points, limit, source
+ELECTRICAL = [
+    ("SNDR, -1 dBFS sine at 4.96 kHz, dB", "maazo", "sndr", None, "at least 68 (71 stretch)", MODEL_SOURCE),
+    ("Loop gain A, tt", "maazo", "loop_gain", None, "0.5 to 1.1", "model, from the block benches, `loop_gain`"),
+    ("Held-residue drift, first to fourth fine conversion, mV", "maazo", "residue_drift", None, "at most 1",
+     f"{MIXED}, `sample_period`"),
+    ("Held-residue drift, 6 mismatch samples at ff, 105 C, mV", "maazo", "residue_drift_mismatch", None,
+     "at most 1", f"{MIXED}, `sample_period`"),
+    ("FIA gain error after one trim at 27 C, %", "maazo", "fia_gain_trimmed", None, "at most 8",
+     f"{MIXED}, `fia_trim`"),
+    ("FIA gain error after trim, crossings, %", "residue", "fia_gain_trimmed", None, "at most 8",
+     f"{LAYOUT}, `fia_trim` in `signoff/residue.toml`"),
+    ("FIA gain error after trim, 6 mismatch samples at ss, -40 C, %", "maazo", "fia_trim_mismatch", None,
+     "at most 8", f"{MIXED}, `fia_trim`"),
+    ("Buffer small-signal gain over the loop-filter swing", "maazo", "buffer_gain", None, "at least 0.9",
+     f"{LAYOUT}, `buffer`"),
+    ("Buffer loop phase margin, degrees", "maazo", "buffer_stability", None, "at least 60", f"{LAYOUT}, `buffer`"),
+    ("Code error against the model, three DC inputs, tt, codes", "maazo", "dc_codes", None, "at most 4",
+     f"{MIXED}, `conversion`"),
+    ("Code error at 40 MHz (100 kS/s), tt, codes", "maazo", "fast_codes", None, "at most 4, stretch",
+     f"{MIXED}, `conversion`"),
+    ("Fine code error, one sample period at +1.1 V, fine LSB", "maazo", "fine_codes", None, "at most 1",
+     f"{MIXED}, `sample_period`"),
+    ("Fine code error, 6 mismatch samples at ff, 105 C, fine LSB", "maazo", "fine_codes_mismatch", None,
+     "at most 1", f"{MIXED}, `sample_period`"),
+    ("Supply power with reference and logic, 50 kS/s, tt, uW", "maazo", "power", None, "at most 150",
+     f"{MIXED}; logic share an OpenSTA estimate, `conversion`"),
+    ("Supply power at 100 kS/s, tt, uW", "maazo", "fast_power", None, "at most 150, stretch",
+     f"{MIXED}; logic share an OpenSTA estimate, `conversion`"),
+    ("Comparator offset before trim, input referred, 3 sigma of 16 samples, mV", "maazo", "offset", None,
+     "quoted only", "schematic, `offset`"),
+    ("Logic bench failures", "maazo", "logic_bench", None, "0", "Icarus, `logic_bench`"),
+    ("Outputs unknown after reset", "maazo", "logic_reset", None, "0", "Icarus, `logic_reset`"),
+    ("Routing and antenna violations of the logic", "maazo", "flow_violations", None, "0", "OpenROAD, `flow`"),
+    ("Worst setup slack, slow and fast with 5 % derate, ns", "maazo", "flow_setup_slack", None, "at least 0",
+     "OpenROAD, `flow`"),
+    ("Worst hold slack, slow and fast with 5 % derate, ns", "maazo", "flow_hold_slack", None, "at least 0",
+     "OpenROAD, `flow`"),
+]
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def say(message):
+    print(f"[generate] {message}", flush=True)
+
+
+def read_values(name):
+    """Rows of one configuration's values.csv: {row: [(where, value)]}."""
+    path = RUNS / name / "spec" / "values.csv"
+    if not path.is_file():
+        fail(f"missing {path}: run `signoff run signoff/{name}.toml` first")
+    rows = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                fail(f"unreadable value in {path}: {record}")
+            rows.setdefault(record["row"], []).append((record["where"], value))
+    say(f"read {sum(map(len, rows.values()))} figures from {path.relative_to(ROOT)}")
+    return rows
+
+
+def number(value):
+    if value is None:
+        return ""
+    if abs(value) >= 100 or value == int(value):
+        return f"{value:.0f}" if abs(value - round(value)) < 1e-9 or abs(value) >= 100 else f"{value:.1f}"
+    return f"{value:.3g}"
+
+
+def span(points):
+    """Least, typical and greatest of a row's points."""
+    values = [value for _, value in points]
+    typical = next((value for where, value in points if where in TYPICAL), None)
+    return min(values), typical, max(values)
+
+
+def electrical_table(values):
+    lines = ["| Parameter | Min | Typ | Max | Limit | Source |", "|---|---|---|---|---|---|"]
+    for label, config, row, _, limit, source in ELECTRICAL:
+        points = values[config].get(row)
+        if not points:
+            lines.append(f"| {label} | | | | {limit} | not measured in this run |")
+            continue
+        least, typical, greatest = span(points)
+        lines.append(f"| {label} | {number(least)} | {number(typical)} | {number(greatest)} | {limit} | {source} |")
+    return "\n".join(lines)
+
+
+def run_folder(bench, where):
+    """The run folder of one bench at one point, from its name in values.csv."""
+    name = where.replace(" ", "_").replace("=", "_")
+    path = RUNS / "maazo" / "spec" / bench / name
+    if not path.is_dir():
+        fail(f"missing run folder {path}")
+    return path
+
+
+def figures_of(path):
+    """name = number lines of a command bench's log."""
+    log = path / "command.log"
+    if not log.is_file():
+        fail(f"missing {log}")
+    return {name: float(value) for name, value in
+            re.findall(r"(?m)^(\w+) = ([-+\d.eE]+)$", log.read_text())}
+
+
+def worst_model_point(values):
+    points = values["maazo"].get("sndr")
+    if not points:
+        fail("the run has no sndr figures")
+    return min(points, key=lambda point: point[1])
+
+
+def budget_table(values):
+    where, sndr = worst_model_point(values)
+    figures = figures_of(run_folder("model", where))
+    names = [("quantization", "12-bit quantization of the codes"), ("loop", "loop and fine quantization, noiseless"),
+             ("array", "sampled kT/C of the array"), ("integrator1", "loop filter share 1, kT/C"),
+             ("integrator2", "loop filter share 2, kT/C"), ("fia_bias", "FIA pfet bias node, kT/C held for 4 passes"),
+             ("fia", "FIA, estimate from .noise"), ("comparator", "comparator, estimate from .noise"),
+             ("buffer", "buffer and far-plate reset, estimate from .noise"), ("mismatch", "CDAC mismatch, kit statistics"),
+             ("sum", "sum in power"), ("total", "every source together")]
+    lines = [f"At the worst model point ({where}, {sndr:.2f} dB):", "",
+             "| Source | Input referred, uV rms |", "|---|---|"]
+    for key, label in names:
+        lines.append(f"| {label} | {figures[f'noise_{key}_uv']:.1f} |")
+    lines += ["", "| Charge from one input pin per conversion, full scale | C |", "|---|---|",
+              f"| Maazo, 8 samplings | {figures['input_charge_c']:.3g} |",
+              f"| a design that resamples every fine cycle, 32 samplings | {figures['input_charge_resampling_c']:.3g} |",
+              f"| ratio | {figures['input_charge_ratio']:.2f} |"]
+    return "\n".join(lines), where
+
+
+def power_table(values):
+    where = "tt vin=0.0371"
+    figures = figures_of(run_folder("conversion", where))
+    parts = [("analog_power_uw", "analog blocks from the supply"), ("reference_power_uw", "reference charge at 1.8 V"),
+             ("logic_power_uw", "control logic, OpenSTA estimate"), ("power_uw", "total")]
+    lines = ["| Part, tt, 50 kS/s, 0.0371 V | uW |", "|---|---|"]
+    for key, label in parts:
+        value = figures.get(key)
+        lines.append(f"| {label} | {'' if value is None else f'{value:.1f}'} |")
+    return "\n".join(lines)
+
+
+def plots(values, worst):
+    """The model's spectrum and SNDR against amplitude at the worst point, and FIA gain against temperature."""
+    parameter_file = run_folder("model", worst) / "model_parameters.json"
+    try:
+        parameters = model_parameters.load(parameter_file)
+    except model_parameters.ParameterError as error:
+        fail(str(error))
+
+    # Draw the spectrum at the worst point
+    frequencies, powers = spectrum.spectrum(parameters)
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=110)
+    axes.plot(frequencies / 1e3, powers, linewidth=0.7)
+    axes.set_xlabel("frequency, kHz")
+    axes.set_ylabel("dBFS")
+    axes.set_title(f"Model spectrum, {worst}, {spectrum.CONVERSIONS} conversions, rectangular window", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "model_spectrum.png")
+    plt.close(figure)
+    say("wrote doc/model_spectrum.png")
+
+    # Sweep the amplitude at the same point
+    sweep = spectrum.sndr_against_amplitude(parameters, amplitudes_dbfs=tuple(range(-60, 1, 5)))
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=110)
+    axes.plot([a for a, _ in sweep], [s for _, s in sweep], marker="o", markersize=3)
+    axes.axhline(68, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("input amplitude, dBFS")
+    axes.set_ylabel("SNDR, dB")
+    axes.set_title(f"Model SNDR against amplitude, {worst}", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "sndr_amplitude.png")
+    plt.close(figure)
+    say("wrote doc/sndr_amplitude.png")
+
+    # Plot the trimmed FIA gain at each corner against temperature
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=110)
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        temperatures, gains = [], []
+        for temperature in (-40, 27, 105):
+            figures = figures_of(run_folder("fia_trim", f"{corner} temp={temperature}"))
+            temperatures.append(temperature)
+            gains.append(figures["gain_corner"])
+        axes.plot(temperatures, gains, marker="o", label=corner)
+    axes.set_xlabel("temperature, C")
+    axes.set_ylabel("FIA gain after trim at 27 C")
+    axes.set_title("FIA loop-filter gain, residue path extracted", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "fia_gain_temperature.png")
+    plt.close(figure)
+    say("wrote doc/fia_gain_temperature.png")
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return head
+
+
+def replace_block(path, name, text):
+    """Put text between a file's begin and end markers of that name."""
+    begin, end = f"<!-- {name} begin -->", f"<!-- {name} end -->"
+    content = path.read_text()
+    if begin not in content or end not in content:
+        fail(f"{path.name} has no {name} markers")
+    head, rest = content.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(f"{head}{begin}\n{text}\n{end}{tail}")
+    say(f"wrote the {name} block of {path.relative_to(ROOT)}")
+
+
+def main():
+    values = {name: read_values(name) for name in ("maazo", "residue")}
+    verdicts = {}
+    for name in values:
+        report = RUNS / name / "report.json"
+        verdicts[name] = json.loads(report.read_text()).get("verdict", "?") if report.is_file() else "?"
+    origin = (f"Generated by `make datasheet` (doc/generate.py) from the `signoff run` of commit {commit()} "
+              f"(maazo {verdicts['maazo']}, residue {verdicts['residue']}). Min and max span every corner, "
+              "temperature and sample that the row runs; typ is tt at 27 C, or tt at 0.0371 V for the converter rows.")
+    budget, worst = budget_table(values)
+    electrical = "\n\n".join([origin, electrical_table(values)])
+    replace_block(ROOT / "doc" / "datasheet.md", "electrical", electrical)
+    replace_block(ROOT / "doc" / "datasheet.md", "power", power_table(values))
+    replace_block(ROOT / "doc" / "datasheet.md", "budget", budget)
+    replace_block(ROOT / "README.md", "results", electrical)
+    plots(values, worst)
+
+
+if __name__ == "__main__":
+    main()

@@ -18,35 +18,12 @@ Every analog block is hand-written SPICE on the kit's devices (nfet_01v8, nfet_0
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 5002715 (the circuits, benches and layout scripts are the same in later commits), which ran `signoff run` on both configurations on 8 cores, except where the source names another run. In `signoff/maazo.toml` the FIA, the loop filter and the buffer are simulated from their extracted layout, and the CDAC, boosters, comparator and phase gates from their schematics with estimated wire loads; the source column says "extracted residue path" for those runs. In `signoff/residue.toml` the three drawn cells are extracted and any other block that a bench needs comes from its schematic. Model figures use parameters that the same run measured on the block benches at its own corner. Min and max span the three corners (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V) and -40, 27 and 105 C, unless a row says otherwise. Typ is tt at 27 C, and for the converter rows the 0.0371 V input.
+The table below is written by `make datasheet` from the `spec/values.csv` that `signoff run` leaves, so no figure in it is typed by hand; `doc/datasheet.md` carries the same table with the power by block, the noise budget, the input charge and the curves. In `signoff/maazo.toml` the FIA, the loop filter and the buffer are simulated from their extracted layout, and the CDAC, boosters, comparator and phase gates from their schematics with estimated wire loads. In `signoff/residue.toml` the three drawn cells are extracted and any other block that a bench needs comes from its schematic. Model figures use parameters that the same run measured on the block benches at its own corner.
 
-| Parameter | Min | Typ | Max | Limit | Source |
-|---|---|---|---|---|---|
-| Code error, transistors against the model, -0.8123, 0.0371 and 0.9482 V, tt | 0 | 0 | 0 | at most 4 codes | extracted residue path and model, `conversion` |
-| Transistor codes at those inputs, tt | 662 | 2111 | 3666 | | extracted residue path, `conversion` (ideal quantizer: 661, 2111, 3666) |
-| Code error at 40 MHz (100 kS/s), tt | 0 | 0 | 0 | at most 4 codes, stretch | extracted residue path and model, `conversion` |
-| Fine code error, one sample period at +1.1 V | 0 | 1 | 1 | at most 1 fine LSB | extracted residue path and model, `sample_period` |
-| Fine code error, 6 mismatch samples at ff, 105 C | 0 | | 1 | at most 1 fine LSB | extracted residue path and model, `sample_period` |
-| Held-residue drift, first to fourth fine conversion, mV | 0.007 | 0.018 | 0.049 | at most 1 mV | extracted residue path, `sample_period` |
-| Held-residue drift, 6 mismatch samples at ff, 105 C, mV | 0.034 | | 0.040 | at most 1 mV | extracted residue path, `sample_period` |
-| Loop read against the model's recurrence, each corner at its own temperature, % | 3.3 | 3.3 | 4.1 | at most 25 % | extracted residue path and model, `sample_period` |
-| Loop read, 6 mismatch samples at ff, 105 C, % | 0.5 | | 4.6 | at most 25 % | extracted residue path and model, `sample_period` |
-| FIA gain error after one trim at 27 C, % | 0 | 0 | 4.96 | at most 8 % | extracted FIA and loop filter, `fia_trim` |
-| FIA gain error after one trim, crossings fs at 1.62 V, -40 C and 1.98 V, 105 C, % | 3.65 | | 6.26 | at most 8 % | extracted FIA and loop filter, `fia_trim` in `signoff/residue.toml` |
-| FIA gain error after trim, 6 mismatch samples at ss, -40 C, % | 0.64 | | 5.56 | at most 8 % | extracted FIA and loop filter, `fia_trim` (trim searched for each sample) |
-| Buffer small-signal gain over 0.1 to 0.3 V | 0.984 | 0.997 | 0.998 | at least 0.9 | extracted buffer, `buffer` |
-| Buffer small-signal gain, crossings fs at 1.62 V, -40 C and 1.98 V, 105 C | 0.959 | | 0.998 | at least 0.9 | extracted buffer, `buffer` in `signoff/residue.toml` |
-| Buffer loop phase margin, degrees | 67.5 | 70.5 | 72.7 | at least 60 | extracted buffer, `buffer` |
-| Buffer loop phase margin at the same crossings, degrees | 67.5 | | 74.4 | at least 60 | extracted buffer, `buffer` in `signoff/residue.toml` |
-| CDAC settling of the MSB move in half a clock, crossing fs at 1.62 V, -40 C, mV | | 0.0018 | | at most 0.29 mV | CDAC schematic loaded by the extracted FIA, `cdac_settle` in `signoff/residue.toml` |
-| Loop gain A | 0.53 | 0.60 | 0.60 | 0.5 to 1.1 | model, from the block benches in `sample_period` |
-| Loop gain A, 6 mismatch samples at ff, 105 C | 0.54 | | 0.59 | 0.5 to 1.1 | model, from the block benches in `sample_period` |
-| Analog supply power, tt, 50 kS/s, uW | 16.9 | 16.9 | 17.1 | | extracted residue path, `conversion` |
-| Reference power, charge at 1.8 V, tt, 50 kS/s, uW | 8.9 | 9.9 | 9.9 | | extracted residue path, `conversion` |
-| Comparator offset before trim, input referred, 16 samples at tt, mV | -14.6 (3 sigma) | | 18.4 (3 sigma) | stretch, quoted only | schematic, `offset` |
-| Over-range +1.3 V, then 0.0371 V, tt | 4095 | 2111 | | next code equal to the model's (2111) | schematic and model, `overrange` (`make overrange`, an earlier run before the residue path was drawn) |
+<!-- results begin -->
+<!-- results end -->
 
-The power row of the specification counts the control logic too, which draws no current in ngspice, so that row stays open until the synthesised logic's share is added. Analog and reference power together are about 27 uW against the 150 uW limit. The fine code error runs the model's fine search on each conversion's measured held residue and held loop read, with the comparator offset that the offset bench measures at the same corner and sample, because a free-running noise-shaped loop turns a tenth of an LSB into whole-code differences; the free-running difference is printed beside it. The loop-read check runs the loop filter's recurrence, with its measured coefficients, on the FIA's measured output after each pass, and compares the second pair's voltage after each read with it. A dead loop reads 100 % there.
+The fine code error runs the model's fine search on each conversion's measured held residue and held loop read, with the comparator offset that the offset bench measures at the same corner and sample, because a free-running noise-shaped loop turns a tenth of an LSB into whole-code differences; the free-running difference is printed beside it. The loop-read check runs the loop filter's recurrence, with its measured coefficients, on the FIA's measured output after each pass, and compares the second pair's voltage after each read with it. A dead loop reads 100 % there.
 
 ### Mismatch
 

@@ -35,7 +35,7 @@ The held residue at fine conversion p (0 to 3) is the coarse residue plus `resid
 
 ## CDAC mismatch
 
-`cdac.ARRAY` lists one side of the array as `cells/maazo_cdac_side.spice` draws it, and a test parses the cell and checks the table against it. Every instance of both sides gets its own normal draw from `numpy.random.default_rng(mismatch_seed)`, with the kit's relative deviation 0.028 / sqrt(wc × lc) and wc = w − 0.025 um at typical (0.35 % for the 8 × 8 um unit). The 32 C1 of the coarse section and `fine4` sample the input, and the other 3 C1 stay at vcm. The project's fixed seed is `cdac.MISMATCH_SEED` (1), and the SNDR bench must set `mismatch_seed` in the parameter file to include mismatch.
+`cdac.ARRAY` lists one side of the array as `cells/maazo_cdac_side.spice` draws it, and a test parses the cell and checks the table against it. Every instance of both sides gets its own normal draw from `numpy.random.default_rng(mismatch_seed)`, with the kit's relative deviation 0.0047 / sqrt(wc × lc) and wc = w + 0.15 um at typical (0.058 % for the 8 × 8 um unit), as the kit's combined device models that the benches simulate give it. The 32 C1 of the coarse section and `fine4` sample the input, and the other 3 C1 stay at vcm. The project's fixed seed is `cdac.MISMATCH_SEED` (1), and the SNDR bench must set `mismatch_seed` in the parameter file to include mismatch.
 
 ## Sine and SNDR
 
