@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - A hundred free-running flip-flops at 20 MHz burn 93 uW, so the total passes 150 uW.
      - critical
      - Registers hold their value under an enable, so synthesis can gate their clocks, and only the phase counter sees every edge.
-     - The ``power`` row stays pending until the logic's share is counted from the synthesised netlist.
+     - The ``power`` row: the ``conversion`` bench adds OpenSTA's estimate of the routed logic's power, with the activity of the same conversion replayed in a gate-level simulation, to the analog and reference power. The gated registers use the kit's ``sky130_fd_sc_hd__dlclkp``.
    * - 4
      - Loop-filter charge survives reset and conversion ends, so the first conversion after power-up, and the first after an over-range one, is off by 3 to 45 codes.
      - major
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - With a plain sum the last fine estimate carries its error unshaped, which costs about 1 dB.
      - minor
      - The last four estimates are weighted 7, 5, 3 and 1 eighths, chosen by the model and generated into the logic.
-     - The model test that the taper is the best one for the planned loop and the test that the logic's weights are generated from the model. The ``sndr`` row is not built yet.
+     - The model test that the taper is the best one for the planned loop and the test that the logic's weights are generated from the model; the ``sndr`` row on the model at every corner and temperature, whose bench prints the noise budget term by term; ``logic_bench``, which checks every code of the logic against the model, and the planted fault ``logic_taper_reversed``.
    * - 8
      - At 40 MHz the half clock is 12.5 ns against a 20 ns comparator budget, and every rate-bound power line doubles.
      - minor
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - The sampled kT/C noise on the FIA's PMOS gate bias is held for four passes and is missing from the noise budget, which can cost up to 4 dB.
      - major
      - Each PMOS gate node carries a 350 fF shunt capacitor beside its 120 fF coupling capacitor, about 0.48 pF in all, so its sampled noise is 93 uV at 27 C and 105 uV at 105 C a node. Referred to the input that is about 95 uV differential at 105 C, held for four passes, or 34 uV after averaging eight samples (an estimate from the node capacitance and the coupling ratio of 0.25, not from a simulation). The model will take the term from the extracted node capacitance.
-     - The pending row ``fia_bias_noise`` until the model's noise is built.
+     - The model's term ``fia_bias_noise``, one draw a sample held for four passes, from the extracted capacitance of the FIA's ``coupled_p`` net at each corner (referred to the input one to one, which overstates it); the ``sndr`` row.
    * - 14
      - The model's comparator offset is zero because no bench measures it, while the comparator's 3 sigma offset is about 4 fine LSBs, so transistor and model fine codes part on a mismatch sample even when both are right.
      - major
@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - A schematic patch to a drawn cell moves nothing that is simulated, and unlabelled inner nets cannot be probed under a layout fault.
      - major
      - The layout fault is a patch to a layout script, caught by LVS. Every inner net that a bench probes is labelled in its cell's top level. The model-moving circuit fault is left to the work that builds the model, in a cell that stays schematic.
-     - The fault ``fia_finger_crossed`` of ``signoff/residue.toml``; the pending row ``fault_model_figure``.
+     - The fault ``fia_finger_crossed`` of ``signoff/residue.toml``; the model-moving fault ``comparator_loop_pair`` (the comparator's loop-filter fingers drawn at half width), caught by the project's short row ``loop_gain`` at tt, which prints A from the block benches alone.
    * - 21
      - The kit draws mismatch in instance order, so a comparator offset measured in its own deck is another draw than the converter's.
      - major
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - 22
      - A model bench rerunning whole-converter transients at nine points, with the flow and extraction, would bring CI near its 120-minute limit.
      - critical
-     - Left to the work that builds the model: it takes drift and per-pass gain from a short core bench. This work keeps CI under 45 minutes.
+     - The ``model`` bench takes drift and per-pass FIA gain from a short bench of the core alone (``benches/fine_passes.py``: the hold, the coarse bits and four fine passes driven by the bench, two residues of opposite sign), about three minutes of CPU a point; the flow runs once in ``make flow`` before ``signoff run``.
      - CI run time, in the README.
    * - 23
      - At fs (slow nfets, fast pfets), 1.62 V and -40 C the CDAC's MSB move was still 0.81 mV from its final value after 25 ns, against 0.29 mV for 13 bits. The narrow lvt vcm switches of the fine section (0.42 and 0.5 um) were nearly off and let the top-plate step kick their plates by up to 86 mV.
@@ -142,3 +142,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - major
      - Each side's bias comes from a supply-referenced pfet through a five-to-one nfet mirror, and the shunt is 6/1 um. Gain 0.959 or more and phase margin 65 degrees or more at every crossing, extracted.
      - ``buffer_gain`` and ``buffer_stability`` at the crossing corner ``fs_1v98_hot`` of ``signoff/residue.toml``, and at every corner of both configurations; ``make crossings``.
+   * - 27
+     - The kit ships two statistics for MIM matching. The combined device models that every bench simulates give each 8 x 8 um unit a deviation of 0.058 %; the older ngspice library gives 0.35 %. With the larger figure, CDAC mismatch alone is 51 to 298 uV over the seeds 1 to 10 and the model's SNDR falls to 66.7 to 72.0 dB, against 35 uV and 71.6 dB or more with the smaller.
+     - major
+     - None in the design: the model draws the CDAC from the combined models' ``sw_mm_cmim``, as the transistor benches do, which a 60-unit mismatch run at tt confirms (0.062 %). If silicon matched the older figure, the array would need larger units or a calibration of the coarse weights.
+     - The model's ``noise_mismatch_uv`` at every model point; the model test of one unit's deviation.

@@ -113,3 +113,9 @@ Benches and run time
 
 Whole-converter runs were capped at a 0.5 ns step
    The converter deck used Gear integration with a 0.5 ns print step, which ngspice also takes as its largest step, so one conversion of 400 clocks took 14 minutes of CPU time on the schematic. Between clock edges the circuit is quiet, and trapezoidal integration with a 5 ns cap and the KLU solver take about half the steps. On the same schematic netlist a sample period took 142 s with the old settings and 89 s with the new, with the same coarse and fine codes and every measured residue and read within 1.2 uV differential. Larger caps (10 and 20 ns) and looser tolerances gave no further gain, because the steps at the clock edges set the run time.
+
+The core bench's first sample missed the input by 5 %
+   The short core bench that gives the model its per-pass FIA gain and drift first started with track already high, so the booster found its capacitor empty at the operating point and the input switches closed without their boost. The held residue came out 50 mV from the converter's at +1.1 V. The bench now starts with track low for half a clock, as every real track follows a conversion, and its held residue equals the converter's (-11 mV after the coarse search at tt).
+
+A strobed comparator has no noise operating point
+   ``.noise`` at the comparator's steady state with the strobe high read 3.8 mV rms at the input, because the latch had pulled the drains low and left the input pair in triode with almost no transconductance. The noise bench now holds both drains at the supply, where the strobe finds them, senses their currents, and integrates the input-referred density over the time the drains take to fall to half supply. That gives 0.65 to 0.81 mV rms, an estimate.
