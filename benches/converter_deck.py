@@ -2,6 +2,16 @@
 
 RESET_CLOCKS = 4
 
+SUPPLIES = """* Supply and references through 50 ohm
+Vdd vdd 0 {vdd}
+Vrefp_source vrefp_source 0 1.4
+Vrefn_source vrefn_source 0 0.2
+Vcm_source vcm_source 0 0.8
+Rrefp vrefp_source vrefp 50
+Rrefn vrefn_source vrefn 50
+Rcm vcm_source vcm 50
+"""
+
 
 def clock_start(clock, sample, period):
     """Start of clock 0..49 of sample 0..7 of the first conversion after reset."""
@@ -30,15 +40,7 @@ def deck(inputs, period, stop, saves, trim_code, step=5e-9):
     return f"""
 .include $ROOT/core/maazo.spice
 
-* Supply and references through 50 ohm
-Vdd vdd 0 {{vdd}}
-Vrefp_source vrefp_source 0 1.4
-Vrefn_source vrefn_source 0 0.2
-Vcm_source vcm_source 0 0.8
-Rrefp vrefp_source vrefp 50
-Rrefn vrefn_source vrefn 50
-Rcm vcm_source vcm 50
-
+{SUPPLIES}
 * Input through 500 ohm
 {input_source("Vinp_source", 1, inputs, period)}
 {input_source("Vinn_source", -1, inputs, period)}

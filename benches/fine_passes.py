@@ -3,6 +3,7 @@
 import sys
 
 import spice
+import converter_deck
 import measure
 
 sys.path.insert(0, str(spice.ROOT / "model"))
@@ -161,15 +162,7 @@ def deck(vin, coarse_code, fine_code, period, trim_code):
     return f"""
 .include $ROOT/core/maazo_core.spice
 
-* Supply and references through 50 ohm
-Vdd vdd 0 {{vdd}}
-Vrefp_source vrefp_source 0 1.4
-Vrefn_source vrefn_source 0 0.2
-Vcm_source vcm_source 0 0.8
-Rrefp vrefp_source vrefp 50
-Rrefn vrefn_source vrefn 50
-Rcm vcm_source vcm 50
-
+{converter_deck.SUPPLIES}
 * Input through 500 ohm
 Vinp_source vinp_source 0 {0.8 + vin / 2:.6f}
 Vinn_source vinn_source 0 {0.8 - vin / 2:.6f}

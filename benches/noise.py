@@ -3,6 +3,7 @@
 import math
 import re
 
+import converter_deck
 import spice
 
 BOLTZMANN = 1.380649e-23
@@ -13,16 +14,6 @@ UNIT_SIDE = 8.0                   # um, the CDAC's unit C1
 # Each estimate runs ngspice's .noise at one operating point of a clocked block, because ngspice has no periodic
 # noise analysis. The input-referred density is integrated over the window in which the block integrates or
 # tracks its input, so every figure here is an estimate, not a simulated sampled noise.
-
-SUPPLIES = """
-Vsupply vdd 0 {vdd}
-Vrefp_source vrefp_source 0 1.4
-Vrefn_source vrefn_source 0 0.2
-Vcm_source vcm_source 0 0.8
-Rrefp vrefp_source vrefp 50
-Rrefn vrefn_source vrefn 50
-Rcm vcm_source vcm 50
-"""
 
 COMPARATOR_NOISE = """
 Vsupply vdd 0 {vdd}
@@ -76,7 +67,7 @@ print window_ns
 .endc
 """
 
-FIA_NOISE = SUPPLIES + """
+FIA_NOISE = converter_deck.SUPPLIES + """
 * Amplify with the reservoir held full and the pfet gates on their bias, outputs held at vcm
 Von von 0 {vdd}
 Voff voff 0 0
