@@ -50,13 +50,16 @@ module maazo_control
   assign last_sample = (sample_index == 3'd7);
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      clock_index  <= 6'd48;
-      sample_index <= 3'd7;
-    end else begin
-      clock_index <= next_index;
-      if (clock_index == Clocks - 1) sample_index <= sample_index + 3'd1;
-    end
+    if (!rst_n) clock_index <= 6'd48;
+    else        clock_index <= next_index;
+
+  logic sample_clock;
+  maazo_clock_gate sample_gate (.rst_n, .clock(clk), .enable(clock_index == Clocks - 1),
+                                .gated_clock(sample_clock));
+
+  always_ff @(posedge sample_clock or negedge rst_n)
+    if (!rst_n) sample_index <= 3'd7;
+    else        sample_index <= sample_index + 3'd1;
 
   // Decode this clock and the next
   logic [3:0] step, next_step;
@@ -69,25 +72,30 @@ module maazo_control
   assign coarse_decide = (clock_index >= 6) && (clock_index <= 10);
   assign fine_decide   = (step <= 4'd5);
 
-  // Register the whole-clock phases on the rising edge
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      top_reset <= 1'b1;
-      amplify   <= 1'b0;
-      fia_reset <= 1'b1;
-      zero      <= 1'b1;
-      clear     <= 1'b1;
-    end else begin
-      top_reset <= (next_index >= 48) || (next_index <= 4);
-      amplify   <= (next_step == 4'd6);
-      fia_reset <= !(next_step == 4'd6 || next_step == 4'd7);
-      zero      <= (next_step == 4'd6 || next_step == 4'd7) || (last_sample && next_index == 47);
-      clear     <= last_sample && next_index == 47;
-    end
+  // Decode the whole-clock phases of the next clock
+  logic strobe_enable, share1_enable, share2_enable, read_enable;
+  logic [5:0] phases, next_phases;
+
+  assign phases      = {top_reset, amplify, fia_reset, zero, clear, share2_enable};
+  assign next_phases = {(next_index >= 48) || (next_index <= 4),
+                        next_step == 4'd6,
+                        !(next_step == 4'd6 || next_step == 4'd7),
+                        (next_step == 4'd6 || next_step == 4'd7) || (last_sample && next_index == 47),
+                        last_sample && next_index == 47,
+                        next_step == 4'd7};
+
+  // Register them on the rising edge, clocked only when one changes
+  logic phase_clock;
+  maazo_clock_gate phase_gate (.rst_n, .clock(clk), .enable(next_phases != phases),
+                               .gated_clock(phase_clock));
+
+  always_ff @(posedge phase_clock or negedge rst_n)
+    if (!rst_n) {top_reset, amplify, fia_reset, zero, clear, share2_enable} <= 6'b101110;
+    else        {top_reset, amplify, fia_reset, zero, clear, share2_enable} <= next_phases;
 
   // Enable the half-clock phases as clock gates do
-  logic strobe_enable, share1_enable, share2_enable, read_enable;
-
+  // These enables and track stay on the free clock, because between them they change in about
+  // half the clocks and a gate would cost as much as it saves.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       strobe_enable <= 1'b0;
@@ -99,10 +107,6 @@ module maazo_control
       read_enable   <= (next_step == 4'd8) || (last_sample && next_index == 48);
     end
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) share2_enable <= 1'b0;
-    else        share2_enable <= (next_step == 4'd7);
-
   assign strobe = clk & strobe_enable;
   assign share1 = clk & share1_enable;
   assign share2 = ~clk & share2_enable;
@@ -113,46 +117,60 @@ module maazo_control
     if (!rst_n) track <= 1'b1;
     else        track <= (clock_index >= 48) || (clock_index <= 4);
 
+  // Clock the falling-edge registers through gates on the inverted clock
+  logic clock_n, coarse_clock, fine_clock, accumulator_clock;
+
+  assign clock_n = ~clk;
+
+  maazo_clock_gate coarse_gate (.rst_n, .clock(clock_n), .enable(coarse_decide || clock_index == 47),
+                                .gated_clock(coarse_clock));
+  maazo_clock_gate fine_gate (.rst_n, .clock(clock_n), .enable(fine_decide || step == 4'd7),
+                              .gated_clock(fine_clock));
+  maazo_clock_gate accumulator_gate (.rst_n, .clock(clock_n), .enable(step == 4'd6),
+                                     .gated_clock(accumulator_clock));
+
   // Search the coarse section, back to vcm before track
-  always_ff @(negedge clk or negedge rst_n)
+  always_ff @(posedge coarse_clock or negedge rst_n)
     if (!rst_n) begin
       coarse_up   <= '0;
       coarse_down <= '0;
     end else if (coarse_decide) begin
       coarse_up[10 - clock_index]   <= !decision;
       coarse_down[10 - clock_index] <= decision;
-    end else if (clock_index == 47) begin
+    end else begin
       coarse_up   <= '0;
       coarse_down <= '0;
     end
 
   // Search the fine section, back to vcm once the FIA is done
-  always_ff @(negedge clk or negedge rst_n)
+  always_ff @(posedge fine_clock or negedge rst_n)
     if (!rst_n) begin
       fine_up   <= '0;
       fine_down <= '0;
     end else if (fine_decide) begin
       fine_up[5 - step]   <= !decision;
       fine_down[5 - step] <= decision;
-    end else if (step == 4'd7) begin
+    end else begin
       fine_up   <= '0;
       fine_down <= '0;
     end
 
   // Accumulate the weighted estimates
+  // Each estimate is added a clock after its last fine decision, once that decision is held in
+  // fine_up, so the decision reaches only the bit registers before the falling edge.
   logic [4:0]                 estimate_index;
   logic [9:0]                 estimate;
   logic [AccumulatorBits-1:0] accumulator;
   logic                       primed;
 
   assign estimate_index = {sample_index, fine_index};
-  assign estimate       = {1'b0, coarse_up, 4'b0} + {4'b0, fine_up[5:1], !decision};
+  assign estimate       = {1'b0, coarse_up, 4'b0} + {4'b0, fine_up};
 
-  always_ff @(negedge clk or negedge rst_n)
+  always_ff @(posedge accumulator_clock or negedge rst_n)
     if (!rst_n) begin
       accumulator <= '0;
       primed      <= 1'b0;
-    end else if (fine_decide && step == 4'd5) begin
+    end else begin
       accumulator <= (estimate_index == 5'd0 ? '0 : accumulator) +
                      AccumulatorBits'(estimate) * AccumulatorBits'(weight(estimate_index));
       if (estimate_index == 5'd0) primed <= 1'b1;
@@ -166,18 +184,51 @@ module maazo_control
   logic [AccumulatorBits+ScaleBits-1:0] rounded;
   assign rounded = scaled >> ScaleShift;
 
-  always_ff @(posedge clk or negedge rst_n)
+  // Load the code once a conversion
+  logic load, code_clock;
+
+  assign load = last_sample && clock_index == 48 && primed;
+  maazo_clock_gate code_gate (.rst_n, .clock(clk), .enable(load || valid), .gated_clock(code_clock));
+
+  always_ff @(posedge code_clock or negedge rst_n)
     if (!rst_n) begin
       code  <= '0;
       valid <= 1'b0;
     end else begin
-      valid <= 1'b0;
-      if (last_sample && clock_index == 48 && primed) begin
-        valid <= 1'b1;
+      valid <= load;
+      if (load) begin
         if (rounded < CodeOffset)             code <= 12'd0;
         else if (rounded > CodeOffset + 4095) code <= 12'd4095;
         else                                  code <= 12'(rounded - CodeOffset);
       end
     end
+
+endmodule
+
+
+// Gate a clock with the kit's latch-based cell, or its behaviour in simulation
+module maazo_clock_gate (
+  input  logic rst_n,
+  input  logic clock,
+  input  logic enable,
+  output logic gated_clock
+);
+
+  // Open the gate in reset, so that registers see edges there as they did ungated; a reset
+  // that starts low has no falling edge in simulation, and only a clock edge applies it.
+  logic open;
+  assign open = enable || !rst_n;
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 kit_gate (.CLK(clock), .GATE(open), .GCLK(gated_clock));
+`else
+  logic open_held;
+
+  // Hold the enable while the clock is high
+  always_latch
+    if (!clock) open_held <= open;
+
+  assign gated_clock = clock & open_held;
+`endif
 
 endmodule
