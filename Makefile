@@ -7,7 +7,7 @@ CORNER ?= tt
 
 LOGIC_SOURCES = logic/maazo_weights.sv logic/maazo_control.sv logic/maazo_cosim.sv
 
-.PHONY: all logic layout pictures weights test convert sample-period signoff overrange crossings clean
+.PHONY: all logic flow layout pictures weights test convert sample-period signoff overrange crossings clean
 
 DRAWN = maazo_fia maazo_loop_filter maazo_buffer
 
@@ -19,6 +19,10 @@ logic: build/logic/maazo_cosim.vvp
 build/logic/maazo_cosim.vvp: $(LOGIC_SOURCES)
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ -s maazo_cosim $(LOGIC_SOURCES)
+
+# Run the control logic through OpenROAD into build/flow
+flow:
+	flow/run
 
 # Draw the residue path
 layout: $(DRAWN:%=build/gds/%.gds)
