@@ -5,6 +5,7 @@ import sys
 import spice
 import characterise
 import converter_deck
+import logic_power
 import measure
 
 sys.path.insert(0, str(spice.ROOT / "model"))
@@ -32,8 +33,9 @@ def start(environment, inputs, name, trim):
     """Start the transistor run of one conversion for each input, from reset."""
     period = 1 / environment.fclk
     lines, stop, window = measurements(period, len(inputs))
-    saves = ["v(valid)", "i(Vdd)"] + [f"v(code{bit})" for bit in range(12)]
+    saves = ["v(valid)", "i(Vdd)", "v(xconverter.decision)"] + [f"v(code{bit})" for bit in range(12)]
     saves += [f"i({source})" for source in REFERENCES.values()]
+    lines.append("wrdata decision.txt v(xconverter.decision)")
     body = converter_deck.deck(inputs, period, stop, saves, trim) + "\n".join(lines) + "\n.endc\n"
     return spice.start(environment, name, body), window
 
@@ -49,6 +51,23 @@ def finish(environment, run, conversions):
     analog, reference = measure.power(found["supply_current"], environment.vdd,
                                       [found[f"{name}_charge"] for name in REFERENCES], window)
     return codes, analog, reference
+
+
+def logic_share(environment, code):
+    """OpenSTA's estimate of the control logic's power over the conversion, replayed on the routed netlist."""
+    period = 1 / environment.fclk
+    release = (converter_deck.RESET_CLOCKS + 0.75) * period
+    start, stop = converter_deck.clock_start(0, 0, period), converter_deck.clock_start(0, 8, period)
+    times, values = logic_power.read_waveform(environment.folder / "decision.txt")
+    decisions = logic_power.decisions_at_falling_edges(times, values, period, environment.vdd,
+                                                        round(stop / period))
+    folder = environment.folder / "logic_power"
+    folder.mkdir(exist_ok=True)
+    power, codes = logic_power.estimate(folder, decisions, period, release, start, stop)
+    if codes != [code]:
+        raise spice.BenchError(f"the routed netlist gives codes {codes} on the replayed decisions, "
+                               f"the transistor run {code}")
+    return power
 
 
 def main():
@@ -72,10 +91,13 @@ def main():
     print(f"analog_power_uw = {analog * 1e6:.3f}")
     print(f"reference_power_uw = {reference * 1e6:.3f}")
 
-    # Leave power_uw unprinted until the logic's share is counted: it draws no current in ngspice
-    spice.say(f"analog and reference power {(analog + reference) * 1e6:.1f} uW; "
-              "power_uw waits for the control logic's share")
+    # Add the logic's share, which draws no current in ngspice, as OpenSTA's estimate
+    spice.say("estimating the logic's power with OpenSTA from the routed netlist and this conversion's decisions")
+    logic = logic_share(environment, code)
+    spice.say(f"logic power {logic * 1e6:.1f} uW, an OpenSTA estimate at tt")
+    print(f"logic_power_uw = {logic * 1e6:.3f}")
+    print(f"power_uw = {(analog + reference + logic) * 1e6:.3f}")
 
 
 if __name__ == "__main__":
-    spice.command(main, (measure.MeasureError,))
+    spice.command(main, (measure.MeasureError, logic_power.PowerError))
