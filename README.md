@@ -74,8 +74,10 @@ You need ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, KLayout's
 | `make convert VIN=0.0371` | converts one DC input on transistors at tt and prints the transistor code, the model's code from block benches at the same corner, the loop gain A and the analog and reference power |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and process ranges and writes `doc/crossings.rst` |
 | `make overrange` | converts +1.3 V and then 0.0371 V on transistors at tt |
+| `make flow` | runs the kit's stock OpenROAD flow on the control logic into `build/flow/` |
+| `make datasheet` | writes the figures of `doc/datasheet.md` and of the results table above, and the datasheet's curves, from the last `signoff run` |
 
-`.ci/run` installs what the project uses, builds the logic, draws the layout, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
+`.ci/run` installs what the project uses, builds the logic, draws the layout, runs the logic's flow, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
 
 ## Signal interface
 
@@ -118,9 +120,10 @@ The switches of the FIA and the loop filter must break before they make, so each
 | `cells/` | one analog block a file, listed in `library.cells` of `signoff/maazo.toml` |
 | `core/` | the analog core that connects the blocks, and the converter with its logic |
 | `logic/` | the control logic and its d_cosim wrapper |
-| `model/maazo/` | the conversion model and the estimate weights |
+| `model/maazo/` | the conversion model with its noise, CDAC mismatch, SNDR and noise budget, and the estimate weights (`model/README.md` is its guide) |
+| `flow/` | the OpenROAD flow's configuration, constraints and script for the control logic |
 | `layout/` | one klayout.db script a drawn cell, the shared drawing primitives, and the picture script |
 | `benches/` | ngspice decks and command benches for every row, and the crossings configuration and table script |
 | `tests/` | the project's own tests, test inputs and planted faults |
-| `doc/` | the design review table, the design failures, the crossings table and pictures of the drawn cells |
+| `doc/` | the datasheet and its generator, the design review table, the design failures, the crossings table, and the curves and pictures of the drawn cells |
 | `signoff/` | the configurations (`maazo.toml` of kind models, `residue.toml` of kind analog), their locked limits and the pending list |
