@@ -118,7 +118,7 @@ module maazo_control
     else        track <= (clock_index >= 48) || (clock_index <= 4);
 
   // Clock the falling-edge registers through gates on the inverted clock
-  logic clock_n, coarse_clock, fine_clock, accumulator_clock;
+  logic clock_n, coarse_clock, fine_clock;
 
   assign clock_n = ~clk;
 
@@ -126,8 +126,6 @@ module maazo_control
                                 .gated_clock(coarse_clock));
   maazo_clock_gate fine_gate (.rst_n, .clock(clock_n), .enable(fine_decide || step == 4'd7),
                               .gated_clock(fine_clock));
-  maazo_clock_gate accumulator_gate (.rst_n, .clock(clock_n), .enable(step == 4'd6),
-                                     .gated_clock(accumulator_clock));
 
   // Search the coarse section, back to vcm before track
   always_ff @(posedge coarse_clock or negedge rst_n)
@@ -156,12 +154,16 @@ module maazo_control
     end
 
   // Accumulate the weighted estimates
-  // Each estimate is added a clock after its last fine decision, once that decision is held in
-  // fine_up, so the decision reaches only the bit registers before the falling edge.
+  // Each estimate is added on the rising edge that ends the clock after its last fine decision,
+  // once that decision is held in fine_up. The decision then reaches only the bit registers before
+  // the falling edge, and the sum and the scaling each have a whole clock.
   logic [4:0]                 estimate_index;
   logic [9:0]                 estimate;
   logic [AccumulatorBits-1:0] accumulator;
-  logic                       primed;
+  logic                       primed, accumulator_clock;
+
+  maazo_clock_gate accumulator_gate (.rst_n, .clock(clk), .enable(step == 4'd6),
+                                     .gated_clock(accumulator_clock));
 
   assign estimate_index = {sample_index, fine_index};
   assign estimate       = {1'b0, coarse_up, 4'b0} + {4'b0, fine_up};
