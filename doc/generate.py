@@ -33,13 +33,18 @@ ELECTRICAL = [
      "at most 1", f"{MIXED}, `sample_period`"),
     ("FIA gain error after one trim at 27 C, %", "maazo", "fia_gain_trimmed", None, "at most 8",
      f"{MIXED}, `fia_trim`"),
-    ("FIA gain error after trim, crossings, %", "residue", "fia_gain_trimmed", None, "at most 8",
+    ("FIA gain error after trim, the corners and crossings of the residue path, %", "residue",
+     "fia_gain_trimmed", None, "at most 8",
      f"{LAYOUT}, `fia_trim` in `signoff/residue.toml`"),
     ("FIA gain error after trim, 6 mismatch samples at ss, -40 C, %", "maazo", "fia_trim_mismatch", None,
      "at most 8", f"{MIXED}, `fia_trim`"),
     ("Buffer small-signal gain over the loop-filter swing", "maazo", "buffer_gain", None, "at least 0.9",
      f"{LAYOUT}, `buffer`"),
+    ("Buffer gain, the corners and crossings of the residue path", "residue", "buffer_gain", None,
+     "at least 0.9", f"{LAYOUT}, `buffer` in `signoff/residue.toml`"),
     ("Buffer loop phase margin, degrees", "maazo", "buffer_stability", None, "at least 60", f"{LAYOUT}, `buffer`"),
+    ("Buffer phase margin, the corners and crossings of the residue path, degrees", "residue", "buffer_stability",
+     None, "at least 60", f"{LAYOUT}, `buffer` in `signoff/residue.toml`"),
     ("Code error against the model, three DC inputs, tt, codes", "maazo", "dc_codes", None, "at most 4",
      f"{MIXED}, `conversion`"),
     ("Code error at 40 MHz (100 kS/s), tt, codes", "maazo", "fast_codes", None, "at most 4, stretch",
@@ -93,8 +98,12 @@ def read_values(name):
 def number(value):
     if value is None:
         return ""
-    if abs(value) >= 100 or value == int(value):
-        return f"{value:.0f}" if abs(value - round(value)) < 1e-9 or abs(value) >= 100 else f"{value:.1f}"
+    if value == int(value) or abs(value) >= 100:
+        return f"{value:.0f}"
+    if abs(value) >= 10:
+        return f"{value:.1f}"
+    if abs(value) >= 1:
+        return f"{value:.2f}"
     return f"{value:.3g}"
 
 
@@ -185,7 +194,8 @@ def plots(values, worst):
     # Draw the spectrum at the worst point
     frequencies, powers = spectrum.spectrum(parameters)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=110)
-    axes.plot(frequencies / 1e3, powers, linewidth=0.7)
+    # Leave out the DC bin, which holds the offset-binary code's mean
+    axes.plot(frequencies[1:] / 1e3, powers[1:], linewidth=0.7)
     axes.set_xlabel("frequency, kHz")
     axes.set_ylabel("dBFS")
     axes.set_title(f"Model spectrum, {worst}, {spectrum.CONVERSIONS} conversions, rectangular window", fontsize=9)
@@ -220,7 +230,7 @@ def plots(values, worst):
         axes.plot(temperatures, gains, marker="o", label=corner)
     axes.set_xlabel("temperature, C")
     axes.set_ylabel("FIA gain after trim at 27 C")
-    axes.set_title("FIA loop-filter gain, residue path extracted", fontsize=9)
+    axes.set_title("FIA loop-filter gain after trim, each corner at its own supply, residue path extracted", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
