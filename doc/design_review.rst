@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - A hundred free-running flip-flops at 20 MHz burn 93 uW, so the total passes 150 uW.
      - critical
      - Registers hold their value under an enable, so synthesis can gate their clocks, and only the phase counter sees every edge.
-     - The ``power`` row: the ``conversion`` bench adds OpenSTA's estimate of the routed logic's power, with the activity of the same conversion replayed in a gate-level simulation, to the analog and reference power. The gated registers use the kit's ``sky130_fd_sc_hd__dlclkp``.
+     - The ``power`` row: the ``conversion`` bench adds OpenSTA's estimate of the routed logic's power, with the activity of the same conversion replayed in a gate-level simulation, to the analog and reference power. The gated registers use the kit's ``sky130_fd_sc_hd__dlclkp``. In the CI run of ea38c8b the logic took 70.3 to 71.6 uW, more than twice its planned 30 uW, and the whole 96.2 to 97.8 uW against 150.
    * - 4
      - Loop-filter charge survives reset and conversion ends, so the first conversion after power-up, and the first after an over-range one, is off by 3 to 45 codes.
      - major
