@@ -191,52 +191,42 @@ def plots(values, worst):
     except model_parameters.ParameterError as error:
         fail(str(error))
 
-    # Draw the spectrum at the worst point
+    # Draw the spectrum at the worst point, leaving out the DC bin, which holds the offset-binary code's mean
     frequencies, powers = spectrum.spectrum(parameters)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=110)
-    # Leave out the DC bin, which holds the offset-binary code's mean
     axes.plot(frequencies[1:] / 1e3, powers[1:], linewidth=0.7)
-    axes.set_xlabel("frequency, kHz")
-    axes.set_ylabel("dBFS")
-    axes.set_title(f"Model spectrum, {worst}, {spectrum.CONVERSIONS} conversions, rectangular window", fontsize=9)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "model_spectrum.png")
-    plt.close(figure)
-    say("wrote doc/model_spectrum.png")
+    save(figure, axes, "model_spectrum.png", "frequency, kHz", "dBFS",
+         f"Model spectrum, {worst}, {spectrum.CONVERSIONS} conversions, rectangular window")
 
     # Sweep the amplitude at the same point
     sweep = spectrum.sndr_against_amplitude(parameters, amplitudes_dbfs=tuple(range(-60, 1, 5)))
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=110)
     axes.plot([a for a, _ in sweep], [s for _, s in sweep], marker="o", markersize=3)
     axes.axhline(68, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("input amplitude, dBFS")
-    axes.set_ylabel("SNDR, dB")
-    axes.set_title(f"Model SNDR against amplitude, {worst}", fontsize=9)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "sndr_amplitude.png")
-    plt.close(figure)
-    say("wrote doc/sndr_amplitude.png")
+    save(figure, axes, "sndr_amplitude.png", "input amplitude, dBFS", "SNDR, dB",
+         f"Model SNDR against amplitude, {worst}")
 
     # Plot the trimmed FIA gain at each corner against temperature
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=110)
     for corner in ("tt", "ss_cold", "ff_hot"):
-        temperatures, gains = [], []
-        for temperature in (-40, 27, 105):
-            figures = figures_of(run_folder("fia_trim", f"{corner} temp={temperature}"))
-            temperatures.append(temperature)
-            gains.append(figures["gain_corner"])
+        temperatures = (-40, 27, 105)
+        gains = [figures_of(run_folder("fia_trim", f"{corner} temp={t}"))["gain_corner"] for t in temperatures]
         axes.plot(temperatures, gains, marker="o", label=corner)
-    axes.set_xlabel("temperature, C")
-    axes.set_ylabel("FIA gain after trim at 27 C")
-    axes.set_title("FIA loop-filter gain after trim, each corner at its own supply, residue path extracted", fontsize=9)
     axes.legend(fontsize=8)
+    save(figure, axes, "fia_gain_temperature.png", "temperature, C", "FIA gain after trim at 27 C",
+         "FIA loop-filter gain after trim, each corner at its own supply, residue path extracted")
+
+
+def save(figure, axes, name, x_label, y_label, title):
+    """Label a plot and write it to doc/."""
+    axes.set_xlabel(x_label)
+    axes.set_ylabel(y_label)
+    axes.set_title(title, fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "fia_gain_temperature.png")
+    figure.savefig(ROOT / "doc" / name)
     plt.close(figure)
-    say("wrote doc/fia_gain_temperature.png")
+    say(f"wrote doc/{name}")
 
 
 def commit():
