@@ -70,9 +70,14 @@ def parameters(environment, trim):
         "read_loss1": results["loop_filter"]["readback1"],
         "read_loss2": results["loop_filter"]["readback2"],
     }
+    return checked(environment, values, "block benches"), results
+
+
+def checked(environment, values, source):
+    """Check the model's parameters and write them to the run folder."""
     try:
-        checked = model_parameters.from_mapping(values)
+        found = model_parameters.from_mapping(values)
     except model_parameters.ParameterError as error:
-        raise spice.BenchError(f"block benches gave unusable parameters: {error}") from None
-    model_parameters.save(checked, environment.folder / "model_parameters.json")
-    return checked, results
+        raise spice.BenchError(f"{source} gave unusable parameters: {error}") from None
+    model_parameters.save(found, environment.folder / "model_parameters.json")
+    return found

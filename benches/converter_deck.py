@@ -1,6 +1,8 @@
 """Converter bench deck"""
 
 RESET_CLOCKS = 4
+FINE_START = 11
+FINE_LENGTH = 9
 
 SUPPLIES = """* Supply and references through 50 ohm
 Vdd vdd 0 {vdd}
@@ -11,6 +13,17 @@ Rrefp vrefp_source vrefp 50
 Rrefn vrefn_source vrefn 50
 Rcm vcm_source vcm 50
 """
+
+
+def fine_clock(fine_pass, step):
+    """Clock of one step of a fine conversion within its sample."""
+    return FINE_START + FINE_LENGTH * fine_pass + step
+
+
+def measure_both(name, positive, negative, when):
+    """Measures of both sides of a differential node; a two-node voltage needs saved vectors that meas cannot make."""
+    return [f"meas tran {name}_p find v({positive}) at={when:.5e}",
+            f"meas tran {name}_n find v({negative}) at={when:.5e}"]
 
 
 def clock_start(clock, sample, period):

@@ -11,10 +11,8 @@ from maazo import converter  # noqa: E402
 
 VIN = 1.1
 RESET_CLOCKS = 2
-FINE_START = 11
-FINE_LENGTH = 9
 PASSES = 4
-LAST_CLOCK = FINE_START + FINE_LENGTH * PASSES - 1
+LAST_CLOCK = converter_deck.fine_clock(PASSES, -1)
 EDGE = 0.1e-9        # the logic answers as the clock crosses half supply
 RAMP = 0.2e-9
 
@@ -25,8 +23,8 @@ NOMINAL_ATTENUATION = 32 / 36
 
 def fine_step(clock):
     """The step 0 to 8 of a fine conversion, or None."""
-    if FINE_START <= clock <= LAST_CLOCK:
-        return (clock - FINE_START) % FINE_LENGTH
+    if converter_deck.FINE_START <= clock <= LAST_CLOCK:
+        return (clock - converter_deck.FINE_START) % converter_deck.FINE_LENGTH
     return None
 
 
@@ -69,7 +67,7 @@ def phases(coarse_code, fine_codes, period):
         rise = clock_start(clock, period)
         fall = rise + period / 2
         step = fine_step(clock)
-        pass_index = None if step is None else (clock - FINE_START) // FINE_LENGTH
+        pass_index = None if step is None else (clock - converter_deck.FINE_START) // converter_deck.FINE_LENGTH
 
         # Register whole-clock phases on the rising edge
         waves["top_reset"].set(rise, int(clock >= 48 or clock <= 4))
@@ -141,21 +139,17 @@ def deck(vin, coarse_code, fine_code, period, trim_code):
     fine = " ".join(f"fine_up{bit}" for bit in range(5, -1, -1)) + " " + \
         " ".join(f"fine_down{bit}" for bit in range(5, -1, -1))
 
-    # Measure both sides; a two-node voltage needs saved vectors that meas cannot make
+    # Measure both sides of each node
     lines = []
-
-    def difference(name, positive, negative, when):
-        lines.append(f"meas tran {name}_p find v({positive}) at={when:.5e}")
-        lines.append(f"meas tran {name}_n find v({negative}) at={when:.5e}")
-
     for p in range(PASSES):
-        first = clock_start(FINE_START + FINE_LENGTH * p, period)
-        amplify = clock_start(FINE_START + FINE_LENGTH * p + 6, period)
-        shared = clock_start(FINE_START + FINE_LENGTH * p + 7, period)
-        difference(f"held{p}", "xcore.topp", "xcore.topn", first - 1e-9)
-        difference(f"residue{p}", "xcore.topp", "xcore.topn", amplify - 1e-9)
-        difference(f"load{p}", "xcore.fia_outn", "xcore.fia_outp", shared - 0.5e-9)
-        difference(f"transfer{p}", "xcore.xfilter.transfer_p", "xcore.xfilter.transfer_n", shared - 0.5e-9)
+        first = clock_start(converter_deck.fine_clock(p, 0), period)
+        amplify = clock_start(converter_deck.fine_clock(p, 6), period)
+        shared = clock_start(converter_deck.fine_clock(p, 7), period)
+        lines += converter_deck.measure_both(f"held{p}", "xcore.topp", "xcore.topn", first - 1e-9)
+        lines += converter_deck.measure_both(f"residue{p}", "xcore.topp", "xcore.topn", amplify - 1e-9)
+        lines += converter_deck.measure_both(f"load{p}", "xcore.fia_outn", "xcore.fia_outp", shared - 0.5e-9)
+        lines += converter_deck.measure_both(f"transfer{p}", "xcore.xfilter.transfer_p", "xcore.xfilter.transfer_n",
+                                             shared - 0.5e-9)
     stop = clock_start(LAST_CLOCK, period) + period
     saves = ["xcore.topp", "xcore.topn", "xcore.fia_outp", "xcore.fia_outn",
              "xcore.xfilter.transfer_p", "xcore.xfilter.transfer_n"]

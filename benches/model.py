@@ -11,7 +11,6 @@ import noise
 
 sys.path.insert(0, str(spice.ROOT / "model"))
 from maazo import budget, cdac, converter, spectrum  # noqa: E402
-from maazo import parameters as model_parameters  # noqa: E402
 
 
 def measured_parameters(environment):
@@ -30,12 +29,7 @@ def measured_parameters(environment):
               "fia_pass_gains": pass_gains,
               "residue_drift": drift,
               "mismatch_seed": cdac.MISMATCH_SEED}
-    try:
-        checked = model_parameters.from_mapping(values)
-    except model_parameters.ParameterError as error:
-        raise spice.BenchError(f"the benches gave unusable parameters: {error}") from None
-    model_parameters.save(checked, environment.folder / "model_parameters.json")
-    return checked
+    return characterise.checked(environment, values, "the benches")
 
 
 def main():

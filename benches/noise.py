@@ -2,32 +2,38 @@
 
 import math
 import re
+import sys
 
 import converter_deck
 import spice
 
+sys.path.insert(0, str(spice.ROOT / "model"))
+from maazo.cdac import MIM_WIDTH_CHANGE  # noqa: E402
+
 BOLTZMANN = 1.380649e-23
 GATE_CAPACITANCE = 8.5e-15        # F/um2, thin oxide in inversion
-MIM_EDGE = 0.15                   # um the kit adds to each side of a MIM
 UNIT_SIDE = 8.0                   # um, the CDAC's unit C1
 
 # Each estimate runs ngspice's .noise at one operating point of a clocked block, because ngspice has no periodic
 # noise analysis. The input-referred density is integrated over the window in which the block integrates or
 # tracks its input, so every figure here is an estimate, not a simulated sampled noise.
 
-COMPARATOR_NOISE = """
+# Comparator with both pairs at 0.8 V, second pair balanced, outputs loaded by the logic's bridge
+COMPARATOR = """
 Vsupply vdd 0 {vdd}
-Vclk clk 0 {vdd}
-
-* Main pair at 0.8 V with the test source on one side, second pair balanced
-Vcommon common 0 0.8
-Vinput inp common dc 0 ac 1
 Vinn inn 0 0.8
 Vloopp inp2 0 0.8
 Vloopn inn2 0 0.8
 Coutp outp 0 5f
 Coutn outn 0 5f
 Xdut clk inp inn inp2 inn2 outp outn vdd 0 maazo_comparator
+"""
+
+COMPARATOR_NOISE = COMPARATOR + """
+* Strobe held on, test source on the main pair's positive side
+Vclk clk 0 {vdd}
+Vcommon common 0 0.8
+Vinput inp common dc 0 ac 1
 
 * Hold the drains at the supply, where the strobe finds them, and sense their currents
 * A strobed StrongARM has no steady state that resembles its integration, so the drains are held from outside.
@@ -45,16 +51,9 @@ wrdata comparator_noise.txt inoise_spectrum
 .endc
 """
 
-COMPARATOR_WINDOW = """
-Vsupply vdd 0 {vdd}
+COMPARATOR_WINDOW = COMPARATOR + """
 Vclk clk 0 pulse(0 {vdd} 1n 0.2n 0.2n 20n 50n)
 Vinp inp 0 0.8
-Vinn inn 0 0.8
-Vloopp inp2 0 0.8
-Vloopn inn2 0 0.8
-Coutp outp 0 5f
-Coutn outn 0 5f
-Xdut clk inp inn inp2 inn2 outp outn vdd 0 maazo_comparator
 
 * Time the input pair's integration: from the strobe to the drains' fall to half supply
 .control
@@ -164,14 +163,14 @@ def subcircuit(netlist_text, name):
 def node_capacitance(netlist_text, cell, node, unit_capacitance):
     """Capacitance on one net of a cell: MIMs scaled to this corner's C1, extracted wiring, and gates."""
     total = 0.0
-    unit_area = (UNIT_SIDE + MIM_EDGE) ** 2
+    unit_area = (UNIT_SIDE + MIM_WIDTH_CHANGE) ** 2
     for line in subcircuit(netlist_text, cell)[1:]:
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
         values = dict(re.findall(r"(\w+)=([-+.\deE]+)", line))
         if "cap_mim_m3_1" in line and node in fields[1:3]:
-            area = (float(values["w"]) + MIM_EDGE) * (float(values["l"]) + MIM_EDGE)
+            area = (float(values["w"]) + MIM_WIDTH_CHANGE) * (float(values["l"]) + MIM_WIDTH_CHANGE)
             total += unit_capacitance * area / unit_area * float(values.get("m", 1))
         elif fields[0][0] in "cC" and len(fields) >= 4 and node in fields[1:3]:
             total += float(fields[3])
@@ -185,6 +184,11 @@ def node_capacitance(netlist_text, cell, node, unit_capacitance):
 def thermal(kelvin, capacitance):
     """Differential rms of kT/C on each of two sides."""
     return math.sqrt(2 * BOLTZMANN * kelvin / capacitance)
+
+
+# Figures that each run prints, beside the spectra it writes
+EXPECTED = {"comparator": [], "comparator_window": ["window_ns"], "fia": [],
+            "buffer_read": ["sampled_uv"], "buffer_zero": ["sampled_uv"]}
 
 
 def start(environment, trim_code):
@@ -212,11 +216,11 @@ def finish(environment, runs, parameters, pass_gains):
     kelvin = environment.temp + 273.15
     netlist = environment.netlist.read_text()
     c1 = parameters.unit_capacitance
-    found = {name: spice.finish(run) for name, run in runs.items()}
+    found = {name: spice.finish(run, EXPECTED[name]) for name, run in runs.items()}
     folder = environment.folder
 
     # Comparator: the input pair integrates onto its drains until the latch takes over
-    window = spice.figures(runs["comparator_window"][2].read_text(), ["window_ns"])["window_ns"] * 1e-9
+    window = found["comparator_window"]["window_ns"] * 1e-9
     if not window > 0:
         raise spice.BenchError(f"the comparator's integration window is {window} s")
     comparator_rows = read_spectrum(folder / "comparator_noise.txt")

@@ -11,8 +11,6 @@ sys.path.insert(0, str(spice.ROOT / "model"))
 from maazo import converter  # noqa: E402
 
 VIN = 1.1
-FINE_START = 11
-FINE_LENGTH = 9
 CORE = "xconverter.xcore"
 KINDS = ("residue", "load", "held", "pair", "read")
 
@@ -23,32 +21,26 @@ READ_FLOOR = 1e-3
 FIT_SPAN = 1e-3
 
 
-def fine_clock(conversion, step):
-    return FINE_START + FINE_LENGTH * conversion + step
-
-
 def measurements(period):
     """Measure bits, residues and loop reads of the first sample period."""
     start = lambda clock: converter_deck.clock_start(clock, 0, period)
     lines = []
 
-    # Measure both sides; a two-node voltage needs saved vectors that meas cannot make
     def difference(name, positive, negative, when):
-        lines.append(f"meas tran {name}_p find v({CORE}.{positive}) at={when:.4e}")
-        lines.append(f"meas tran {name}_n find v({CORE}.{negative}) at={when:.4e}")
+        lines.extend(converter_deck.measure_both(name, f"{CORE}.{positive}", f"{CORE}.{negative}", when))
 
     for bit in range(5):
-        lines.append(f"meas tran coarse{bit} find v(xconverter.coarse_up{bit}) at={start(FINE_START) - 2e-9:.4e}")
+        lines.append(f"meas tran coarse{bit} find v(xconverter.coarse_up{bit}) at={start(converter_deck.FINE_START) - 2e-9:.4e}")
     for conversion in range(4):
-        amplify = start(fine_clock(conversion, 6))
+        amplify = start(converter_deck.fine_clock(conversion, 6))
         for bit in range(6):
             lines.append(f"meas tran fine{conversion}_{bit} find v(xconverter.fine_up{bit}) at={amplify + 2e-9:.4e}")
         difference(f"residue{conversion}", "topp", "topn", amplify - 1e-9)
-        difference(f"load{conversion}", "fia_outn", "fia_outp", start(fine_clock(conversion, 7)) - 0.5e-9)
-        difference(f"held{conversion}", "topp", "topn", start(fine_clock(conversion, 0)) - 1e-9)
-        difference(f"pair{conversion}", "second_p", "second_n", start(fine_clock(conversion, 0)) - 1e-9)
-        difference(f"read{conversion}", "second_p", "second_n", start(fine_clock(conversion, 9)) - 1e-9)
-    stop = start(fine_clock(3, 9)) + period
+        difference(f"load{conversion}", "fia_outn", "fia_outp", start(converter_deck.fine_clock(conversion, 7)) - 0.5e-9)
+        difference(f"held{conversion}", "topp", "topn", start(converter_deck.fine_clock(conversion, 0)) - 1e-9)
+        difference(f"pair{conversion}", "second_p", "second_n", start(converter_deck.fine_clock(conversion, 0)) - 1e-9)
+        difference(f"read{conversion}", "second_p", "second_n", start(converter_deck.fine_clock(conversion, 9)) - 1e-9)
+    stop = start(converter_deck.fine_clock(3, 9)) + period
 
     # Print one comparator input device's threshold shift, to compare the mismatch draw with the offset bench's
     shift = f"@m.{CORE}.xcomparator.xmmainp1.msky130_fd_pr__nfet_01v8[delvto]"
