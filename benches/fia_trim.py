@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import converter_deck
 import spice
 
 TARGET = 8.0
@@ -14,15 +15,7 @@ CODES = range(8)
 
 # Two passes five clocks apart, +2.5 mV then -2.5 mV on the top plates, so the gain is free of offset.
 BENCH = """\
-* Supplies and references
-Vsupply vdd 0 {{vdd}}
-Vrefp_source vrefp_source 0 1.4
-Vrefn_source vrefn_source 0 0.2
-Vcm_source vcm_source 0 0.8
-Rrefp vrefp_source vrefp 50
-Rrefn vrefn_source vrefn 50
-Rcm vcm_source vcm 50
-
+{supplies}
 * Controls
 Vbias bias 0 pulse({{vdd}} 0 250n 0.2n 0.2n 1 2)
 Vtop_reset top_reset 0 pulse({{vdd}} 0 250n 0.2n 0.2n 1 2)
@@ -87,7 +80,7 @@ def simulate(folder, header, netlist, code, label):
     levels = {f"trim{bit}": "{vdd}" if code >> bit & 1 else "0" for bit in range(3)}
     name = f"fia_trim_{label}_code{code}"
     deck = folder / f"{name}.sp"
-    body = spice.expand(BENCH.format(**levels), netlist)
+    body = spice.expand(BENCH.format(supplies=converter_deck.SUPPLIES, **levels), netlist)
     deck.write_text(f"FIA trim {label} code {code}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
