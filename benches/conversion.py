@@ -58,7 +58,7 @@ def logic_share(environment, code):
 
     The replay carries the routed netlist's delays, so the power counts the glitches."""
     period = 1 / environment.fclk
-    release = (converter_deck.RESET_CLOCKS + 0.75) * period
+    release = converter_deck.release(period)
     start, stop = converter_deck.clock_start(0, 0, period), converter_deck.clock_start(0, 8, period)
     times, values = logic_power.read_waveform(environment.folder / "decision.txt")
     decisions = logic_power.decisions_at_falling_edges(times, values, period, environment.vdd,

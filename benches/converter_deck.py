@@ -3,6 +3,8 @@
 import math
 
 RESET_CLOCKS = 4
+# Reset leaves the logic at clock 47, so clocks 48 and 49 follow the release before the first sample
+RELEASE_CLOCKS = 3
 FINE_START = 11
 FINE_LENGTH = 9
 
@@ -50,7 +52,7 @@ def release(period, ramp=0.0):
 
 def clock_start(clock, sample, period, ramp=0.0):
     """Start of clock 0..49 of sample 0..7 of the first conversion after reset."""
-    return (ramp_clocks(ramp, period) + RESET_CLOCKS + 2 + 50 * sample + clock) * period
+    return (ramp_clocks(ramp, period) + RESET_CLOCKS + RELEASE_CLOCKS + 50 * sample + clock) * period
 
 
 def input_source(name, sign, inputs, period, ramp=0.0):

@@ -21,7 +21,7 @@ LOGIC = [spice.ROOT / "logic" / "maazo_weights.sv", spice.ROOT / "logic" / "maaz
 KIT_MODELS = ["primitives.v", "sky130_fd_sc_hd.v"]
 SETTINGS = "maazo_control_settings.svh"
 CONVERSION_CLOCKS = 400
-FIRST_CLOCK = 2                  # the first conversion starts on the second rising edge after release
+FIRST_CLOCK = 3                  # the first conversion starts on the third rising edge after release
 ESTIMATES = 32
 TIMEOUT = 600
 

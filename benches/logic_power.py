@@ -368,7 +368,7 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.8, help="the supply of that run in V (1.8)")
     arguments = parser.parse_args()
     period = 1 / arguments.fclk
-    release = (converter_deck.RESET_CLOCKS + 0.75) * period
+    release = converter_deck.release(period)
     start, stop = converter_deck.clock_start(0, 0, period), converter_deck.clock_start(0, 8, period)
 
     # Read the decisions at the falling edges of that run's clock

@@ -197,3 +197,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - major
      - The README lists each bench's runs and CPU time from the sign-off run. Block-bench decks that are identical at the same point (the model, sample-period, loop-gain and conversion benches all characterise the same blocks) run once in a tree and share their log, and the print step of the FIA, loop-filter and buffer transients is 0.25 ns. Every command bench runs ngspice on one thread, and the flow routes on four. The CI run of 56ebbba on a clean clone took 2795 s (46.6 minutes) on an idle 8-core machine. One extracted conversion takes 831 s of CPU alone, over the 10 minutes, though the deck of the FIA before the quench takes as long per sample on the same machine.
      - CI's run time and the README's table of bench times.
+   * - 38
+     - Reset held track high, so after power-up the boosters started uncharged and the first conversion missed the model by 85 to 95 codes.
+     - major
+     - Reset holds track low and leaves the logic at clock 47.
+     - ``power_up`` rows.

@@ -121,7 +121,7 @@ A looser charge tolerance moved the fine codes
    On the conversion deck ``chgtol=1e-13`` (ten times ngspice's default) took a third fewer time points and a quarter less CPU, but the sample period at tt, 27 C then gave the fine codes 34, 33, 34, 31 against the model's 34, 34, 34, 34 from the same held residues and reads, a fine-code error of 3, where the default tolerance gives 34, 34, 33, 34 on both. The converter deck keeps ngspice's default tolerances.
 
 The core bench's first sample missed the input by 5 %
-   The short core bench that gives the model its per-pass FIA gain and drift first started with track already high, so the booster found its capacitor empty at the operating point and the input switches closed without their boost. The held residue came out 50 mV from the converter's at +1.1 V. The bench now starts with track low for half a clock, as every real track follows a conversion, and its held residue equals the converter's (-11 mV after the coarse search at tt).
+   The short core bench that gives the model its per-pass FIA gain and drift first started with track already high, so the booster found its capacitor empty at the operating point and the input switches closed without their boost. The held residue came out 50 mV from the converter's at +1.1 V. The bench now starts with track low for half a clock, as every real track follows a hold, and its held residue equals the converter's (-11 mV after the coarse search at tt).
 
 A strobed comparator has no noise operating point
    ``.noise`` at the comparator's steady state with the strobe high read 3.8 mV rms at the input, because the latch had pulled the drains low and left the input pair in triode with almost no transconductance. The noise bench now holds both drains at the supply, where the strobe finds them, senses their currents, and integrates the input-referred density over the time the drains take to fall to half supply. That gives 0.65 to 0.81 mV rms, an estimate.
@@ -149,6 +149,9 @@ Falling-edge registers on clock gates took one edge too many after reset
 
 The restructured logic first missed its 50 uW budget
    With the Johnson count, the gated counts and phases, the split fine bits and the sum's one and a half clocks, the routed logic took 50.6 uW at 20 MHz with its delays (48.5 uW without), on the decisions of the conversion of 0.0371 V at tt. The flow had buffered every port with a delay cell (clkdlybuf4s15_1), which takes about twice a plain buffer's energy an edge, 0.58 uW on strobe alone, and the clock's tree and the gates' branches spread over a 145 um square. Plain port buffers (buf_2) gave 49.0 uW, and a floorplan at 55 % utilisation and 0.7 placement density with them 47.9 uW, with positive setup and hold slack at 25 ns. Two other tries were dropped: a tree of clkbuf_1 alone gave 49.8 uW but missed setup by 0.34 ns on the decision's path to the coarse registers, and unbuffered outputs crashed the clock tree synthesis.
+
+The first conversion after power-up missed the model by 85 to 95 codes
+   Reset held track high, and a booster charges its capacitor only while track is low, so after the supply rose from 0 V each booster held only what the rise had left on it, and the input switches hardly conducted through the first track. With the supply, the references and the input rising together over 10 ns or 5 us, the control outputs following the supply and reset released four clocks after it was up, the first sample at tt left -49.6 mV on the top plates at +0.4321 V instead of -380 mV, and 207 mV at -0.6543 V instead of 576 mV; the first codes missed the model by 85 and 95 codes. Every converter bench had started with the supply already on, where the operating point is a hold and the boosters start charged. Reset now holds track low and leaves the logic at clock 47 of a last sample, where every conversion ends, so the first sample follows a hold and a fresh read of the cleared loop filter as every other does, and the first valid comes one clock later. The same two runs then gave errors of 0 and 0 codes at tt, 0 and 0 at ss_cold, and 0 and 1 at ff_hot. The read's enable is closed in reset, because at clock 47 it is open and would pass a runt read if reset were released while the clock is high.
 
 Block benches at the row's clock
 --------------------------------

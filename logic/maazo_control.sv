@@ -36,7 +36,7 @@ module maazo_control
   // Nine states of five bits, one bit changing on each clock, each state decoded from two adjacent
   // bits, so that the decodes do not glitch. Track ends on step 8 and the coarse search starts on
   // step 4, so that every segment ends on step 8.
-  localparam logic [4:0] TrackStart = 5'b00011;   // clock 48, where reset leaves the logic
+  localparam logic [4:0] ResetStep = 5'b00001;    // clock 47, where every conversion ends
   logic [4:0] step;
   logic [8:0] at;
   logic [2:0] segment;
@@ -57,7 +57,7 @@ module maazo_control
   assign last = sample == 3'd7;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) step <= TrackStart;
+    if (!rst_n) step <= ResetStep;
     else        step <= {step[3:0] | {4{segment == Track && at[8]}}, !(step[4] && step[3])};
 
   // Count segments and samples once a segment
@@ -114,9 +114,11 @@ module maazo_control
             (fine && segment != Fine3 && at[8])));
   maazo_clock_gate #(.OpenInReset(1'b0)) share1_gate (
     .rst_n, .clock(clk), .gated_clock(share1_clock), .enable(fine && at[6]));
+  // Reset leaves the logic at clock 47, whose read enable would pass a runt read if rst_n rose while the
+  // clock is high, so reset closes that enable too.
   maazo_clock_gate #(.OpenInReset(1'b0)) read_gate (
     .rst_n, .clock(clk), .gated_clock(read_clock),
-    .enable((fine && at[7]) || (last && segment == Track && at[0])));
+    .enable(rst_n && ((fine && at[7]) || (last && segment == Track && at[0]))));
 
   // Force them low in reset
   // A kit gate's output is unknown until its clock first falls.
@@ -147,9 +149,11 @@ module maazo_control
   // Search the coarse section, back to vcm before track
   // Track rises on the falling edge of clock 48 and falls on that of clock 5. Each register takes the
   // level it holds in its clock, so that an edge that an open gate passes after reset changes nothing.
+  // Reset holds the input switches open: a booster charges its capacitor only while they are open, and
+  // after power-up the first track needs that charge as every later one does.
   always_ff @(negedge coarse_clock or negedge rst_n)
     if (!rst_n) begin
-      track       <= 1'b1;
+      track       <= 1'b0;
       coarse_up   <= '0;
       coarse_down <= '0;
     end else begin

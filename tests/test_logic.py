@@ -16,7 +16,7 @@ import spice
 GOOD = """\
 estimate 19 10000 011111
 estimate 28 10000 100000
-valid 401 1
+valid 402 1
 result 0 100000111111
 result 1 0000000000x0
 done
@@ -40,7 +40,7 @@ def test_weights_package_is_generated_from_the_model():
 def test_bench_reads_estimates_valid_and_results():
     observed = logic_bench.parse(GOOD, 2)
     assert observed.estimates == {0: [(16, 31), (16, 32)]}
-    assert observed.pulses == [(401, 1)]
+    assert observed.pulses == [(402, 1)]
     assert observed.results == {0: 2111, 1: None}
 
 
@@ -64,7 +64,7 @@ def test_bench_counts_missing_extra_and_long_valid_pulses():
     observed = logic_bench.parse(GOOD, 2)
     assert logic_bench.valid_failures(observed, 1)[0] == 0
     assert logic_bench.valid_failures(observed, 2)[0] == 1
-    observed.pulses = [(401, 2), (600, 1)]
+    observed.pulses = [(402, 2), (600, 1)]
     observed.valid_unknown = [3]
     assert logic_bench.valid_failures(observed, 1)[0] == 3
 

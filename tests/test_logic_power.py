@@ -156,7 +156,7 @@ def test_messages_that_name_no_line_or_an_unconfirmed_wire_fail(tmp_path):
 
 
 def conversion_window(period):
-    release = (converter_deck.RESET_CLOCKS + 0.75) * period
+    release = converter_deck.release(period)
     return release, converter_deck.clock_start(0, 0, period), converter_deck.clock_start(0, 8, period)
 
 
@@ -170,7 +170,7 @@ def expected_code(decisions):
 
     accumulator = 0
     for sample in range(8):
-        start = converter_deck.RESET_CLOCKS + 2 + 50 * sample
+        start = converter_deck.RESET_CLOCKS + converter_deck.RELEASE_CLOCKS + 50 * sample
         coarse = bits(start + 6, 5)
         for fine in range(4):
             estimate = 16 * coarse + bits(start + 11 + 9 * fine, 6)

@@ -6,7 +6,7 @@ module maazo_control_bench;
 
   localparam real Period = 50.0;
   localparam int ConversionClocks = 400;
-  localparam int FirstClock = 2;            // the first conversion starts on the second rising edge after release
+  localparam int FirstClock = 3;            // the first conversion starts on the third rising edge after release
 
   logic        clk = 1'b0, rst_n = 1'b0, decision = 1'b0;
   logic        track, top_reset, strobe, amplify, fia_reset, zero, share1, share2, read, clear, valid;

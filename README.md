@@ -170,7 +170,7 @@ You need ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, KLayout's
 
 ## How it works
 
-One sample period is 50 clocks. The top plates are reset to vcm during track (clocks 0 to 5) and open on track's last rising edge; the bottom plates open half a clock later. The coarse SAR then makes five decisions (clocks 6 to 10), moving one capacitor of the coarse section to vrefp on one side and vrefn on the other per decision. Four fine conversions of nine clocks follow. Each makes six SAR decisions with the held loop-filter read on the comparator's second pair, then the FIA amplifies the residue for one clock, the loop filter shares the charge (integrator 1 while clk is high, integrator 2 while it is low), and the buffer reads the stacked integrators onto the coupling capacitors while the fine section returns to vcm. In the last sample of a conversion the loop filter is cleared in clock 47 and read afresh in clock 48, and the code is updated.
+One sample period is 50 clocks. The top plates are reset to vcm during track (clocks 0 to 5) and open on track's last rising edge; the bottom plates open half a clock later. The coarse SAR then makes five decisions (clocks 6 to 10), moving one capacitor of the coarse section to vrefp on one side and vrefn on the other per decision. Four fine conversions of nine clocks follow. Each makes six SAR decisions with the held loop-filter read on the comparator's second pair, then the FIA amplifies the residue for one clock, the loop filter shares the charge (integrator 1 while clk is high, integrator 2 while it is low), and the buffer reads the stacked integrators onto the coupling capacitors while the fine section returns to vcm. In the last sample of a conversion the loop filter is cleared in clock 47 and read afresh in clock 48, and the code is updated. Reset leaves the logic in that clock 47, with the input switches open so that the boosters charge, the top plates at vcm and the loop filter cleared, so after the release the first sample reads the cleared filter and tracks from the falling edge of clock 48 as every sample does.
 
 Each fine conversion gives an estimate 16 Dc + Df of the input in fine LSBs (Dc the coarse code, Df the fine code). The logic accumulates the 32 estimates with weight 1, except the last four, which are weighted 7/8, 5/8, 3/8 and 1/8 because the last estimates carry fine quantization error that the loop has not shaped yet. The sum is scaled to 12 bits, rounded and clamped to 0 to 4095. The weights are chosen by the model (`model/maazo/weights.py`) and generated into `logic/maazo_weights.sv`.
 
@@ -180,11 +180,11 @@ The switches of the FIA and the loop filter must break before they make, so each
 
 | Signal | High during |
 |---|---|
-| track | falling edge of clock 48 to falling edge of clock 5 |
-| top_reset, FIA bias | clocks 48 to 4, and the first half of clock 5 |
+| track | falling edge of clock 48 to falling edge of clock 5; low in reset |
+| top_reset, FIA bias | clocks 48 to 4, the first half of clock 5, and reset |
 | strobe | clk high in clocks 6 to 10 and in the six decision clocks of each fine conversion |
 | amplify | the seventh clock of a fine conversion |
-| zero | the seventh and eighth clocks, and clock 47 of a conversion's last sample |
+| zero | the seventh and eighth clocks, clock 47 of a conversion's last sample, and reset |
 | share1, share2 | the eighth clock, while clk is high and low |
 | read | the ninth clock while clk is high, and clock 48 of the last sample |
 | clear | clock 47 of the last sample, and reset |

@@ -38,7 +38,7 @@ Maazo is a 12-bit incremental zoom ADC for on-die supply and thermal telemetry o
 | Input source impedance | | 500 | | ohm |
 | References vrefp, vrefn, vcm, source impedance | | 1.4, 0.2, 0.8 through 50 ohm | | V |
 
-Drive the input through at most 500 ohm: each sampling charges 32 unit capacitors (about 4.3 pF a side) in the six track clocks. Hold rst_n low for a few clocks after power-up (the benches hold it for four). While it is low the logic holds track, precharges the boosters and the FIA's reservoir and clears the loop filter, so the first conversion after its release starts from a known state. Conversions then run back to back, and valid is high for one clock as each new code appears, 400 clocks apart.
+Drive the input through at most 500 ohm: each sampling charges 32 unit capacitors (about 4.3 pF a side) in the six track clocks. Hold rst_n low for a few clocks after power-up (the benches hold it for four clocks once the supply is up). While it is low the logic holds the input switches open, so that each booster charges its capacitor, precharges the FIA's reservoir and clears the loop filter. Reset leaves the logic at clock 47 of a conversion's last sample, where every conversion ends, so after the release it reads the cleared loop filter in clock 48 and tracks the input from the falling edge of clock 48 to that of clock 5, as in every sample, and the first conversion after power-up or after any reset starts as every later one does. Its valid rises with the 402nd rising clock edge after the release. Conversions then run back to back, and valid is high for one clock as each new code appears, 400 clocks apart.
 
 ### Trimming the FIA
 
