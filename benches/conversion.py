@@ -14,43 +14,46 @@ from maazo import converter  # noqa: E402
 REFERENCES = {"vrefp": "Vrefp_source", "vrefn": "Vrefn_source", "vcm": "Vcm_source"}
 
 
-def measurements(period, conversions):
-    """Read each conversion's code after its valid, and average power over the first."""
+def measurements(period, conversions, ramp=0.0):
+    """Read each conversion's code after its valid, the first sample as the coarse search starts, and
+    average power over the first conversion."""
     lines = ["meas tran valid_rise when v(valid)=0.9 rise=1"]
     for index in range(conversions):
-        when = converter_deck.clock_start(49, 8 * index + 7, period) + 0.75 * period
+        when = converter_deck.clock_start(49, 8 * index + 7, period, ramp) + 0.75 * period
         lines += [f"meas tran bit{index}_{bit} find v(code{bit}) at={when:.4e}" for bit in range(12)]
-    start = converter_deck.clock_start(0, 0, period)
-    end = converter_deck.clock_start(0, 8, period)
+    held = converter_deck.clock_start(6, 0, period, ramp) - 1e-9
+    lines += converter_deck.measure_both("held", "xconverter.xcore.topp", "xconverter.xcore.topn", held)
+    start = converter_deck.clock_start(0, 0, period, ramp)
+    end = converter_deck.clock_start(0, 8, period, ramp)
     lines.append(f"meas tran supply_current avg i(Vdd) from={start:.4e} to={end:.4e}")
     for name, source in REFERENCES.items():
         lines.append(f"meas tran {name}_charge integ i({source}) from={start:.4e} to={end:.4e}")
-    stop = converter_deck.clock_start(0, 8 * conversions, period) + period
+    stop = converter_deck.clock_start(0, 8 * conversions, period, ramp) + period
     return lines, stop, end - start
 
 
-def start(environment, inputs, name, trim):
-    """Start the transistor run of one conversion for each input, from reset."""
+def start(environment, inputs, name, trim, ramp=0.0):
+    """Start the transistor run of one conversion for each input, from reset, or from no supply over a ramp."""
     period = 1 / environment.fclk
-    lines, stop, window = measurements(period, len(inputs))
+    lines, stop, window = measurements(period, len(inputs), ramp)
     saves = ["v(valid)", "i(Vdd)", "v(xconverter.decision)"] + [f"v(code{bit})" for bit in range(12)]
     saves += [f"i({source})" for source in REFERENCES.values()]
     lines.append("wrdata decision.txt v(xconverter.decision)")
-    body = converter_deck.deck(inputs, period, stop, saves, trim) + "\n".join(lines) + "\n.endc\n"
+    body = converter_deck.deck(inputs, period, stop, saves, trim, ramp=ramp) + "\n".join(lines) + "\n.endc\n"
     return spice.start(environment, name, body), window
 
 
 def finish(environment, run, conversions):
-    """Wait for the run; return its codes, supply power and reference power."""
+    """Wait for the run; return its codes, supply power, reference power and first held sample."""
     simulation, window = run
-    names = ["valid_rise", "supply_current"] + [f"{name}_charge" for name in REFERENCES]
+    names = ["valid_rise", "supply_current", "held_p", "held_n"] + [f"{name}_charge" for name in REFERENCES]
     names += [f"bit{index}_{bit}" for index in range(conversions) for bit in range(12)]
     found = spice.finish(simulation, names)
     codes = [measure.code_from_levels([found[f"bit{index}_{bit}"] for bit in range(12)], environment.vdd)
              for index in range(conversions)]
     analog, reference = measure.power(found["supply_current"], environment.vdd,
                                       [found[f"{name}_charge"] for name in REFERENCES], window)
-    return codes, analog, reference
+    return codes, analog, reference, found["held_p"] - found["held_n"]
 
 
 def logic_share(environment, code):
@@ -90,7 +93,7 @@ def main():
     spice.say(f"loop gain A {parameters.loop_gain:.3f} from the block benches")
     record = converter.convert(vin, parameters)
 
-    (code,), analog, reference = finish(environment, run, 1)
+    (code,), analog, reference, _ = finish(environment, run, 1)
     print(f"transistor_code = {code}")
     print(f"model_code = {record.code}")
     print(f"loop_gain = {parameters.loop_gain:.4f}")

@@ -76,7 +76,7 @@ def deck(inputs, period, stop, saves, trim_code, step=5e-9, ramp=0.0):
     point is that of a chip with no supply."""
     inputs = list(inputs) if isinstance(inputs, (list, tuple)) else [inputs]
     trims = "\n".join(
-        f"Vtrim{bit} trim{bit} 0 {{{(trim_code >> bit) & 1}*vdd}}" for bit in range(3))
+        f"Vtrim{bit} trim{bit} 0 {level(f'{{{(trim_code >> bit) & 1}*vdd}}', ramp)}" for bit in range(3))
     codes = " ".join(f"code{bit}" for bit in range(11, -1, -1))
     released = release(period, ramp)
     return f"""

@@ -21,7 +21,7 @@ def main():
     run = conversion.start(environment, list(INPUTS), "overrange_run", trim)
     parameters, _ = characterise.parameters(environment, trim)
     expected = converter.convert(INPUTS[1], parameters).code
-    codes, _, _ = conversion.finish(environment, run, len(INPUTS))
+    codes, _, _, _ = conversion.finish(environment, run, len(INPUTS))
     print(f"overrange_code = {codes[0]}")
     print(f"after_code = {codes[1]}")
     print(f"model_code = {expected}")
