@@ -36,7 +36,8 @@ def start(environment, inputs, name, trim, ramp=0.0):
     """Start the transistor run of one conversion for each input, from reset, or from no supply over a ramp."""
     period = 1 / environment.fclk
     lines, stop, window = measurements(period, len(inputs), ramp)
-    saves = ["v(valid)", "i(Vdd)", "v(xconverter.decision)"] + [f"v(code{bit})" for bit in range(12)]
+    saves = ["v(valid)", "i(Vdd)", "v(xconverter.decision)", "v(xconverter.xcore.topp)", "v(xconverter.xcore.topn)"]
+    saves += [f"v(code{bit})" for bit in range(12)]
     saves += [f"i({source})" for source in REFERENCES.values()]
     lines.append("wrdata decision.txt v(xconverter.decision)")
     body = converter_deck.deck(inputs, period, stop, saves, trim, ramp=ramp) + "\n".join(lines) + "\n.endc\n"
