@@ -151,7 +151,7 @@ The restructured logic first missed its 50 uW budget
    With the Johnson count, the gated counts and phases, the split fine bits and the sum's one and a half clocks, the routed logic took 50.6 uW at 20 MHz with its delays (48.5 uW without), on the decisions of the conversion of 0.0371 V at tt. The flow had buffered every port with a delay cell (clkdlybuf4s15_1), which takes about twice a plain buffer's energy an edge, 0.58 uW on strobe alone, and the clock's tree and the gates' branches spread over a 145 um square. Plain port buffers (buf_2) gave 49.0 uW, and a floorplan at 55 % utilisation and 0.7 placement density with them 47.9 uW, with positive setup and hold slack at 25 ns. Two other tries were dropped: a tree of clkbuf_1 alone gave 49.8 uW but missed setup by 0.34 ns on the decision's path to the coarse registers, and unbuffered outputs crashed the clock tree synthesis.
 
 The first conversion after power-up missed the model by 85 to 95 codes
-   Reset held track high, and a booster charges its capacitor only while track is low, so after the supply rose from 0 V each booster held only what the rise had left on it, and the input switches hardly conducted through the first track. With the supply, the references and the input rising together over 10 ns or 5 us, the control outputs following the supply and reset released four clocks after it was up, the first sample at tt left -49.6 mV on the top plates at +0.4321 V instead of -380 mV, and 207 mV at -0.6543 V instead of 576 mV; the first codes missed the model by 85 and 95 codes. Every converter bench had started with the supply already on, where the operating point is a hold and the boosters start charged. Reset now holds track low and leaves the logic at clock 47 of a last sample, where every conversion ends, so the first sample follows a hold and a fresh read of the cleared loop filter as every other does, and the first valid comes one clock later. The same two runs then gave errors of 0 and 0 codes at tt, 0 and 0 at ss_cold, and 1 and 0 at ff_hot, with the trim pins rising with the supply. The read's enable is closed in reset, because at clock 47 it is open and would pass a runt read if reset were released while the clock is high.
+   Reset held track high, and a booster charges its capacitor only while track is low, so after the supply rose from 0 V each booster held only what the rise had left on it, and the input switches hardly conducted through the first track. With the supply, the references and the input rising together over 10 ns or 5 us, the control outputs following the supply (the trim pins at 1.8 V from the start) and reset released four clocks after it was up, the first sample at tt left -49.6 mV on the top plates at +0.4321 V instead of -380 mV, and 207 mV at -0.6543 V instead of 576 mV; the first codes missed the model by 85 and 95 codes. Every converter bench had started with the supply already on, where the operating point is a hold and the boosters start charged. Reset now holds track low and leaves the logic at clock 47 of a last sample, where every conversion ends, so the first sample follows a hold and a fresh read of the cleared loop filter as every other does, and the first valid comes one clock later. The same two runs then gave errors of 0 and 0 codes at tt, 0 and 0 at ss_cold, and 1 and 0 at ff_hot, with the trim pins rising with the supply. The read's enable is closed in reset, because at clock 47 it is open and would pass a runt read if reset were released while the clock is high.
 
 Block benches at the row's clock
 --------------------------------
