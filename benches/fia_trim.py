@@ -46,6 +46,29 @@ XMtop_reset_n topn top_reset vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.5
 Xfia topp topn outp outn amplify_on amplify_on_b amplify_off amplify_off_b reset_on reset_on_b reset_late_b bias trim2 trim1 trim0 vrefp vrefn vcm vdd 0 maazo_fia
 Xfilter outn outp filterp filtern share1_on share1_off share1_off_b share2_on read_on read_off zero_on clear_on vrefn vcm vdd 0 maazo_loop_filter
 
+* Load the nets with the core's wire estimates
+Cwire_topp topp 0 12f
+Cwire_topn topn 0 12f
+Cwire_fia_p outp 0 4f
+Cwire_fia_n outn 0 4f
+Cwire_filter_p filterp 0 4f
+Cwire_filter_n filtern 0 4f
+Cwire_amplify_on amplify_on 0 5f
+Cwire_amplify_on_b amplify_on_b 0 5f
+Cwire_amplify_off amplify_off 0 5f
+Cwire_amplify_off_b amplify_off_b 0 5f
+Cwire_reset_on reset_on 0 5f
+Cwire_reset_on_b reset_on_b 0 5f
+Cwire_reset_late_b reset_late_b 0 5f
+Cwire_share1_on share1_on 0 5f
+Cwire_share1_off share1_off 0 5f
+Cwire_share1_off_b share1_off_b 0 5f
+Cwire_share2_on share2_on 0 5f
+Cwire_read_on read_on 0 5f
+Cwire_read_off read_off 0 5f
+Cwire_zero_on zero_on 0 5f
+Cwire_clear_on clear_on 0 5f
+
 .control
 save v(topp) v(topn) v(outp) v(outn) v(xfilter.transfer_p) v(xfilter.transfer_n)
 * The print step caps the time step; 0.1 ns took almost twice as long for gains within 0.2 %.

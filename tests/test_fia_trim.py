@@ -1,10 +1,12 @@
 """FIA trim search tests"""
 
 import inspect
+import re
 
 import pytest
 
 import fia_trim
+import spice
 
 
 def gains(values):
@@ -74,3 +76,19 @@ def test_main_refuses_a_missing_clock(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_FCLK", raising=False)
     with pytest.raises(SystemExit):
         fia_trim.main()
+
+
+def wire_loads(text, rename=None):
+    """Each wire estimate's net and value, with the core's net names renamed to the bench's."""
+    rename = rename or {}
+    found = re.findall(r"(?m)^Cwire_\w+\s+(\S+)\s+\S+\s+(\S+)\s*$", text)
+    return {rename.get(net, net): value for net, value in found}
+
+
+def test_bench_loads_the_fia_as_the_core_does():
+    core = (spice.ROOT / "core" / "maazo_core.spice").read_text()
+    # Name the core's nets as the bench names them; the buffer's second pair is not in the bench
+    bench_names = {"fia_outp": "outp", "fia_outn": "outn", "filter_p": "filterp", "filter_n": "filtern"}
+    expected = {net: value for net, value in wire_loads(core, bench_names).items() if not net.startswith("second_")}
+    print(f"core wire estimates on the bench's nets: {len(expected)}")
+    assert wire_loads(fia_trim.BENCH) == expected
