@@ -54,7 +54,7 @@ Vreset reset 0 {vdd}
 Xgate_amplify amplify amplify_on amplify_on_b amplify_late_b vdd 0 maazo_phase_gate
 Xgate_amplify_off amplify amplify_late_b amplify_off amplify_off_b vdd 0 maazo_phase_gate_off
 Xgate_reset reset reset_on reset_on_b reset_late_b vdd 0 maazo_phase_gate
-Xfia topp topn fia_outp fia_outn amplify_on amplify_on_b amplify_off amplify_off_b reset_on reset_on_b reset_late_b
+Xfia topp topn fia_outp fia_outn amplify_on amplify_on_b amplify_off amplify_off_b reset_on reset_on_b
 + top_reset 0 0 0 vrefp vrefn vcm vdd 0 maazo_fia
 
 * Hand the clock to the control section, in MHz

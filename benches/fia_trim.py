@@ -43,7 +43,7 @@ XMtop_reset_n topn top_reset vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.5
 .include $ROOT/cells/maazo_phase_gate.spice
 .include $ROOT/cells/maazo_phase_gate_off.spice
 .include $ROOT/benches/residue_gates.spice
-Xfia topp topn outp outn amplify_on amplify_on_b amplify_off amplify_off_b reset_on reset_on_b reset_late_b bias trim2 trim1 trim0 vrefp vrefn vcm vdd 0 maazo_fia
+Xfia topp topn outp outn amplify_on amplify_on_b amplify_off amplify_off_b reset_on reset_on_b bias trim2 trim1 trim0 vrefp vrefn vcm vdd 0 maazo_fia
 Xfilter outn outp filterp filtern share1_on share1_off share1_off_b share2_on read_on read_off zero_on clear_on vrefn vcm vdd 0 maazo_loop_filter
 
 * Load the nets with the core's wire estimates
@@ -59,7 +59,6 @@ Cwire_amplify_off amplify_off 0 5f
 Cwire_amplify_off_b amplify_off_b 0 5f
 Cwire_reset_on reset_on 0 5f
 Cwire_reset_on_b reset_on_b 0 5f
-Cwire_reset_late_b reset_late_b 0 5f
 Cwire_share1_on share1_on 0 5f
 Cwire_share1_off share1_off 0 5f
 Cwire_share1_off_b share1_off_b 0 5f

@@ -1,7 +1,7 @@
 * Maazo floating inverter amplifier
-.subckt maazo_fia inp inn outp outn amplify_on amplify_on_b amplify_off amplify_off_b reset_on reset_on_b reset_late_b
+.subckt maazo_fia inp inn outp outn amplify_on amplify_on_b amplify_off amplify_off_b reset_on reset_on_b
 + bias trim2 trim1 trim0 vrefp vrefn vcm vdd vss
-* The phase gates that time amplify and reset sit in the core; reset_late_b is the reset gate's delayed complement.
+* The phase gates that time amplify and reset sit in the core.
 
 * Buffer the bias sample
 XMbias_invert_p bias_b bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
@@ -71,10 +71,12 @@ XMtrim0_park trim0_plate trim0_on reservoir_top vdd sky130_fd_pr__pfet_01v8 w=0.
 * Shift the output common mode down while amplifying
 * The plate steps from vrefp to vss and back, so the outputs sit about 0.38 V lower through the pass, between the
 * quenched sources, and the pair keeps its drain voltages at ff 105 C.
-* An inverter on vrefp drives the plate from the delayed reset, so the plate falls only after the output reset has
-* opened and stays driven low through share1, when the filter pulls the outputs to vrefn.
-XMshift_up shift_plate reset_late_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: settles 0.5p in a few ns
-XMshift_down shift_plate reset_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: settles 0.5p in a few ns
+* An inverter on vrefp drives the plate from reset_on_b, so the plate falls as the output reset opens, before
+* amplify_on rises, and stays driven low through share1, when the filter pulls the outputs to vrefn.
+* A plate that falls after the pair turns on leaves the pfets in triode at the start of the pass, where they spend
+* the reservoir at little gain, most with fast devices at a low supply.
+XMshift_up shift_plate reset_on_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: settles 0.5p in a few ns
+XMshift_down shift_plate reset_on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1u: half its fall done 0.2 to 0.6 ns before amplify_on rises
 XCshift_p outp shift_plate sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3 $ 260f: 0.38 V step against the 0.6p load
 XCshift_n outn shift_plate sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3 $ 260f: 0.38 V step against the 0.6p load
 

@@ -42,7 +42,7 @@ Xgate_zero zero zero_on zero_on_b zero_late_b vdd vss maazo_phase_gate
 Xgate_clear clear clear_on clear_on_b clear_late_b vdd vss maazo_phase_gate
 
 * Amplify the residue; the FIA inverts, so its outputs cross into the filter
-Xfia topp topn fia_outp fia_outn amplify_on amplify_on_b amplify_off amplify_off_b reset_on reset_on_b reset_late_b
+Xfia topp topn fia_outp fia_outn amplify_on amplify_on_b amplify_off amplify_off_b reset_on reset_on_b
 + top_reset trim2 trim1 trim0 vrefp vrefn vcm vdd vss maazo_fia
 Xfilter fia_outn fia_outp filter_p filter_n share1_on share1_off share1_off_b share2_on read_on read_off zero_on clear_on
 + vrefn vcm vdd vss maazo_loop_filter
@@ -63,7 +63,6 @@ Cwire_amplify_off amplify_off vss 5f
 Cwire_amplify_off_b amplify_off_b vss 5f
 Cwire_reset_on reset_on vss 5f
 Cwire_reset_on_b reset_on_b vss 5f
-Cwire_reset_late_b reset_late_b vss 5f
 Cwire_share1_on share1_on vss 5f
 Cwire_share1_off share1_off vss 5f
 Cwire_share1_off_b share1_off_b vss 5f

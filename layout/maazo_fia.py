@@ -22,7 +22,7 @@ MIRROR_REACH = 13.6  # tracks crossing x = 0 here reach at least this far on bot
 
 # Set the heights of the middle band: gate tracks, the switch row under the shift capacitors, and the tracks above
 SROW = 33.31
-AMPLIFY_OFF_B, AMPLIFY_ON_B, RESET_LATE_B, GATE_PLATE, AMPLIFY_ON, AMPLIFY_OFF = 26.4, 27.0, 27.6, 28.58, 29.2, 29.8
+AMPLIFY_OFF_B, AMPLIFY_ON_B, MID_RESET_ON_B, GATE_PLATE, AMPLIFY_ON, AMPLIFY_OFF = 26.4, 27.0, 27.6, 28.58, 29.2, 29.8
 SHIFT_PLATE, MID_VREFP, SOURCE_P, RESERVOIR_TOP, SOURCE_N, MID_VSS, MID_GATE_PLATE, MID_VREFN, MID_VDD = (
     41.46, 42.06, 42.66, 43.26, 43.86, 44.46, 45.06, 45.66, 46.26)
 
@@ -93,9 +93,9 @@ DEVICES = [
     ("XMconnect_top", "pfet", -7.6, SROW, 8, 0.15, "bottom",
      ("amplify_on_b", AMPLIFY_ON_B), ("source_p", SOURCE_P), ("reservoir_top", RESERVOIR_TOP)),
     ("XMshift_up", "pfet", -1.5, SROW, 1, 0.15, "bottom",
-     ("reset_late_b", RESET_LATE_B), ("vrefp", MID_VREFP), ("shift_plate", SHIFT_PLATE)),
+     ("reset_on_b", MID_RESET_ON_B), ("vrefp", MID_VREFP), ("shift_plate", SHIFT_PLATE)),
     ("XMshift_down", "nfet", 0.75, SROW, 1, 0.15, "bottom",
-     ("reset_late_b", RESET_LATE_B), ("shift_plate", SHIFT_PLATE), ("vss", MID_VSS)),
+     ("reset_on_b", MID_RESET_ON_B), ("shift_plate", SHIFT_PLATE), ("vss", MID_VSS)),
     ("XMconnect_bottom", "nfet", 6.85, SROW, 8, 0.15, "bottom",
      ("amplify_on", AMPLIFY_ON), ("source_n", SOURCE_N), ("reservoir_bottom", RESERVOIR_BOTTOM)),
     ("XMcharge_bottom", "nfet", 8.25, SROW, 1, 0.15, "bottom",
@@ -166,6 +166,7 @@ IMPLANTS = [
 ]
 
 # List the risers that join tracks of one net: net, x, track heights. Each source has a riser on both sides.
+# The shift inverter's reset_on_b riser sits under the shunt capacitor's bottom plate, which screens it from coupled_p.
 RISERS = [
     ("inn", 2.5, (INPUT, INPUT_CROSS)), ("outn", 3.6, (OUT, OUT_CROSS)),
     ("coupled_n", 3.2, (COUPLED, COUPLED_CROSS)),
@@ -178,6 +179,7 @@ RISERS = [
     ("vss", -14.0, (VSS, MID_VSS)), ("vss", 14.0, (VSS, MID_VSS, TOP_VSS)),
     ("vrefp", 0, (VREFP, MID_VREFP)), ("vrefn", 13.4, (VREFN, MID_VREFN)), ("vdd", -11.2, (VDD, MID_VDD, TOP_VDD)),
     ("gate_plate", 11.9, (GATE_PLATE, MID_GATE_PLATE)), ("reservoir_top", -5.8, (RESERVOIR_TOP, TOP_RESERVOIR_TOP)),
+    ("reset_on_b", -20.0, (RESET_ON_B, MID_RESET_ON_B)),
     ("trim1_plate", -13.4, (38.2, TRIM_PLATE)), ("trim0_plate", 14.47, (35.8, TRIM_PLATE)),
 ]
 
@@ -369,7 +371,7 @@ for net, heights, x in SHIELDS:
 EDGES = [("outp", OUT, -RIGHT), ("outn", OUT, RIGHT), ("reset_on", RESET_ON, LEFT),
          ("reset_on_b", RESET_ON_B, LEFT), ("vcm", VCM, LEFT), ("vrefn", VREFN, LEFT), ("vrefp", VREFP, LEFT),
          ("vdd", VDD, LEFT), ("vss", VSS, LEFT), ("vss", VSS, RIGHT), ("amplify_off_b", AMPLIFY_OFF_B, LEFT),
-         ("amplify_on_b", AMPLIFY_ON_B, LEFT), ("reset_late_b", RESET_LATE_B, LEFT), ("amplify_on", AMPLIFY_ON, LEFT),
+         ("amplify_on_b", AMPLIFY_ON_B, LEFT), ("amplify_on", AMPLIFY_ON, LEFT),
          ("amplify_off", AMPLIFY_OFF, LEFT), ("bias", BIAS_TRACKS["in"], RIGHT)]
 for net, y, edge in EDGES:
     points[(net, y)].append(edge + (0.15 if edge < 0 else -0.15))
@@ -383,7 +385,7 @@ for (net, y), xs in points.items():
         xs += [-7.8, 7.8]
     elif y < BAND_TOP and net not in TWINS and y != OUT_CROSS and min(xs) <= 0 <= max(xs):
         xs += [-min(max(xs), MIRROR_REACH), -max(min(xs), -MIRROR_REACH)]
-    elif y in (AMPLIFY_OFF_B, AMPLIFY_ON_B, RESET_LATE_B, GATE_PLATE, AMPLIFY_ON, AMPLIFY_OFF):
+    elif y in (AMPLIFY_OFF_B, AMPLIFY_ON_B, MID_RESET_ON_B, GATE_PLATE, AMPLIFY_ON, AMPLIFY_OFF):
         xs += [-12.2, 12.2]
     elif y in (SHIFT_PLATE, MID_VREFP, SOURCE_P, RESERVOIR_TOP, SOURCE_N, MID_VSS, MID_GATE_PLATE, MID_VREFN, MID_VDD):
         xs += [-12.2, 12.2]
