@@ -24,33 +24,33 @@ CDAC
 +================+====================+=================================+==============================+==================+
 | limit          | at most 0.29       | at most 0.29                    | at most 1                    | at most 0.29     |
 +----------------+--------------------+---------------------------------+------------------------------+------------------+
-| ff_1v62_hot    | 0.0015             | 0.0076                          | 9.262e-05                    | 0.001239         |
+| ff_1v62_hot    | 0.0007             | 0.0047                          | 8.9e-05                      | 0.00182          |
 +----------------+--------------------+---------------------------------+------------------------------+------------------+
-| ss_1v98_cold   | 0.003              | 0.1057                          | 3.658e-15                    | 0.0001125        |
+| ss_1v98_cold   | 0.002              | 0.1141                          | 3.358e-15                    | 0.0003397        |
 +----------------+--------------------+---------------------------------+------------------------------+------------------+
-| ss_1v62_hot    | 0.0027             | 0.0096                          | 4.488e-07                    | 0.0003376        |
+| ss_1v62_hot    | 0.0012             | 0.0105                          | 4.247e-07                    | 0.001133         |
 +----------------+--------------------+---------------------------------+------------------------------+------------------+
-| ff_1v98_cold   | 0.0009             | 0.0069                          | 2.458e-11                    | 0.0004506        |
+| ff_1v98_cold   | 0.0002             | 0.0048                          | 2.161e-11                    | 0.0004544        |
 +----------------+--------------------+---------------------------------+------------------------------+------------------+
-| sf_1v62_cold   | 0.0021             | 0.0089                          | 1.449e-12                    | 0.0002251        |
+| sf_1v62_cold   | 0.0011             | 0.0097                          | 1.324e-12                    | 0.0001134        |
 +----------------+--------------------+---------------------------------+------------------------------+------------------+
-| sf_1v62_hot    | 0.0023             | 0.0043                          | 2.028e-06                    | 0.001688         |
+| sf_1v62_hot    | 0.001              | 0.0035                          | 1.898e-06                    | 0.002043         |
 +----------------+--------------------+---------------------------------+------------------------------+------------------+
-| sf_1v98_cold   | 0.0024             | 0.0433                          | 1.07e-13                     | 0.0005627        |
+| sf_1v98_cold   | 0.0015             | 0.0494                          | 1.489e-13                    | 0.0002267        |
 +----------------+--------------------+---------------------------------+------------------------------+------------------+
-| sf_1v98_hot    | 0.0023             | 0.0044                          | 8.473e-08                    | 0.001013         |
+| sf_1v98_hot    | 0.0011             | 0.004                           | 7.89e-08                     | 0.001362         |
 +----------------+--------------------+---------------------------------+------------------------------+------------------+
-| fs_1v62_cold   | 0.0018             | 0.1555                          | 1.653e-11                    | 0.0003377        |
+| fs_1v62_cold   | 0.0004             | 0.1521                          | 1.805e-11                    | 0.0001134        |
 +----------------+--------------------+---------------------------------+------------------------------+------------------+
-| fs_1v62_hot    | 0.0016             | 0.0037                          | 2.121e-05                    | 0.0006756        |
+| fs_1v62_hot    | 0.0004             | 0.0016                          | 2.089e-05                    | 0.001022         |
 +----------------+--------------------+---------------------------------+------------------------------+------------------+
-| fs_1v98_cold   | 0.0015             | 0.0069                          | 9.633e-13                    | 0                |
+| fs_1v98_cold   | 0.0003             | 0.0053                          | 8.983e-13                    | 0.0001134        |
 +----------------+--------------------+---------------------------------+------------------------------+------------------+
-| fs_1v98_hot    | 0.0016             | 0.0082                          | 2.104e-07                    | 0.001013         |
+| fs_1v98_hot    | 0.0004             | 0.0063                          | 2.078e-07                    | 0.001249         |
 +----------------+--------------------+---------------------------------+------------------------------+------------------+
-| ss_lowcap_cold | 0.0017             | 0.0278                          | 1.363e-13                    | 0.0004506        |
+| ss_lowcap_cold | 0.0006             | 0.0282                          | 1.286e-13                    | 0.0004544        |
 +----------------+--------------------+---------------------------------+------------------------------+------------------+
-| ff_highcap_hot | 0.0024             | 0.0099                          | 1.734e-06                    | 0.0007876        |
+| ff_highcap_hot | 0.0009             | 0.0083                          | 1.453e-06                    | 0.0007933        |
 +----------------+--------------------+---------------------------------+------------------------------+------------------+
 
 Booster
@@ -61,17 +61,17 @@ Booster
 +================+========================+=====================+================+
 | limit          | at least 0.9           | at most 100         | at most 1.98   |
 +----------------+------------------------+---------------------+----------------+
-| ff_1v62_hot    | 1.403                  | 1.321               | 1.427          |
+| ff_1v62_hot    | 1.404                  | 1.321               | 1.427          |
 +----------------+------------------------+---------------------+----------------+
-| ss_1v98_cold   | 1.789                  | 0.471               | 1.803          |
+| ss_1v98_cold   | 1.789                  | 0.47                | 1.803          |
 +----------------+------------------------+---------------------+----------------+
-| ss_1v62_hot    | 1.452                  | 0.801               | 1.492          |
+| ss_1v62_hot    | 1.452                  | 0.801               | 1.49           |
 +----------------+------------------------+---------------------+----------------+
-| ff_1v98_cold   | 1.736                  | 0.572               | 1.74           |
+| ff_1v98_cold   | 1.736                  | 0.571               | 1.741          |
 +----------------+------------------------+---------------------+----------------+
-| sf_1v62_cold   | 1.435                  | 0.458               | 1.451          |
+| sf_1v62_cold   | 1.435                  | 0.459               | 1.45           |
 +----------------+------------------------+---------------------+----------------+
-| sf_1v62_hot    | 1.431                  | 0.988               | 1.463          |
+| sf_1v62_hot    | 1.431                  | 0.987               | 1.463          |
 +----------------+------------------------+---------------------+----------------+
 | sf_1v98_cold   | 1.766                  | 0.45                | 1.774          |
 +----------------+------------------------+---------------------+----------------+
@@ -79,15 +79,15 @@ Booster
 +----------------+------------------------+---------------------+----------------+
 | fs_1v62_cold   | 1.434                  | 0.607               | 1.455          |
 +----------------+------------------------+---------------------+----------------+
-| fs_1v62_hot    | 1.429                  | 1.001               | 1.462          |
+| fs_1v62_hot    | 1.429                  | 1.002               | 1.462          |
 +----------------+------------------------+---------------------+----------------+
 | fs_1v98_cold   | 1.764                  | 0.588               | 1.772          |
 +----------------+------------------------+---------------------+----------------+
-| fs_1v98_hot    | 1.759                  | 0.974               | 1.778          |
+| fs_1v98_hot    | 1.759                  | 0.973               | 1.779          |
 +----------------+------------------------+---------------------+----------------+
-| ss_lowcap_cold | 1.411                  | 0.614               | 1.431          |
+| ss_lowcap_cold | 1.411                  | 0.613               | 1.43           |
 +----------------+------------------------+---------------------+----------------+
-| ff_highcap_hot | 1.782                  | 1.139               | 1.81           |
+| ff_highcap_hot | 1.782                  | 1.138               | 1.81           |
 +----------------+------------------------+---------------------+----------------+
 
 Comparator
@@ -98,33 +98,33 @@ Comparator
 +================+====================+========================+
 | limit          | 0.5 to 0.8         | at most 20             |
 +----------------+--------------------+------------------------+
-| ff_1v62_hot    | 0.6916             | 0.7948                 |
+| ff_1v62_hot    | 0.7368             | 0.8143                 |
 +----------------+--------------------+------------------------+
-| ss_1v98_cold   | 0.5806             | 1.401                  |
+| ss_1v98_cold   | 0.6071             | 1.441                  |
 +----------------+--------------------+------------------------+
-| ss_1v62_hot    | 0.6632             | 1.241                  |
+| ss_1v62_hot    | 0.7042             | 1.272                  |
 +----------------+--------------------+------------------------+
-| ff_1v98_cold   | 0.6044             | 0.8117                 |
+| ff_1v98_cold   | 0.6397             | 0.8365                 |
 +----------------+--------------------+------------------------+
-| sf_1v62_cold   | 0.6327             | 1.095                  |
+| sf_1v62_cold   | 0.6669             | 1.106                  |
 +----------------+--------------------+------------------------+
-| sf_1v62_hot    | 0.7098             | 0.879                  |
+| sf_1v62_hot    | 0.7564             | 0.8971                 |
 +----------------+--------------------+------------------------+
-| sf_1v98_cold   | 0.6285             | 0.8022                 |
+| sf_1v98_cold   | 0.6632             | 0.8207                 |
 +----------------+--------------------+------------------------+
-| sf_1v98_hot    | 0.704              | 0.714                  |
+| sf_1v98_hot    | 0.7554             | 0.7315                 |
 +----------------+--------------------+------------------------+
-| fs_1v62_cold   | 0.562              | 1.726                  |
+| fs_1v62_cold   | 0.5847             | 1.78                   |
 +----------------+--------------------+------------------------+
-| fs_1v62_hot    | 0.6456             | 1.17                   |
+| fs_1v62_hot    | 0.6838             | 1.206                  |
 +----------------+--------------------+------------------------+
-| fs_1v98_cold   | 0.5593             | 1.534                  |
+| fs_1v98_cold   | 0.583              | 1.586                  |
 +----------------+--------------------+------------------------+
-| fs_1v98_hot    | 0.6449             | 1.048                  |
+| fs_1v98_hot    | 0.6834             | 1.083                  |
 +----------------+--------------------+------------------------+
-| ss_lowcap_cold | 0.5824             | 1.667                  |
+| ss_lowcap_cold | 0.6088             | 1.704                  |
 +----------------+--------------------+------------------------+
-| ff_highcap_hot | 0.6887             | 0.6895                 |
+| ff_highcap_hot | 0.7343             | 0.7082                 |
 +----------------+--------------------+------------------------+
 
 FIA
@@ -135,33 +135,33 @@ FIA
 +================+===================+===================+======================+
 | limit          |                   |                   | at most 8            |
 +----------------+-------------------+-------------------+----------------------+
-| ff_1v62_hot    | 1                 | 7.44              | 5.251                |
+| ff_1v62_hot    | 4                 | 7.604             | 3.77                 |
 +----------------+-------------------+-------------------+----------------------+
-| ss_1v98_cold   | 7                 | 7.625             | 0.8771               |
+| ss_1v98_cold   | 4                 | 7.41              | 6.209                |
 +----------------+-------------------+-------------------+----------------------+
-| ss_1v62_hot    | 7                 | 7.197             | 4.775                |
+| ss_1v62_hot    | 4                 | 7.88              | 0.2663               |
 +----------------+-------------------+-------------------+----------------------+
-| ff_1v98_cold   | 1                 | 8.039             | 2.372                |
+| ff_1v98_cold   | 4                 | 7.712             | 2.399                |
 +----------------+-------------------+-------------------+----------------------+
-| sf_1v62_cold   | 6                 | 8.068             | 0.1671               |
+| sf_1v62_cold   | 5                 | 7.764             | 3.314                |
 +----------------+-------------------+-------------------+----------------------+
-| sf_1v62_hot    | 6                 | 7.72              | 4.156                |
+| sf_1v62_hot    | 5                 | 7.872             | 1.969                |
 +----------------+-------------------+-------------------+----------------------+
-| sf_1v98_cold   | 6                 | 8.063             | 0.1016               |
+| sf_1v98_cold   | 5                 | 7.578             | 5.629                |
 +----------------+-------------------+-------------------+----------------------+
-| sf_1v98_hot    | 6                 | 7.75              | 3.78                 |
+| sf_1v98_hot    | 5                 | 7.788             | 3.016                |
 +----------------+-------------------+-------------------+----------------------+
-| fs_1v62_cold   | 3                 | 8.273             | 3.646                |
+| fs_1v62_cold   | 3                 | 7.899             | 1.252                |
 +----------------+-------------------+-------------------+----------------------+
-| fs_1v62_hot    | 3                 | 7.449             | 6.673                |
+| fs_1v62_hot    | 3                 | 7.759             | 2.991                |
 +----------------+-------------------+-------------------+----------------------+
-| fs_1v98_cold   | 3                 | 8.278             | 3.706                |
+| fs_1v98_cold   | 3                 | 7.797             | 2.519                |
 +----------------+-------------------+-------------------+----------------------+
-| fs_1v98_hot    | 3                 | 7.482             | 6.259                |
+| fs_1v98_hot    | 3                 | 7.7               | 3.736                |
 +----------------+-------------------+-------------------+----------------------+
-| ss_lowcap_cold | 4                 | 7.914             | 0.05272              |
+| ss_lowcap_cold | 4                 | 7.768             | 3.27                 |
 +----------------+-------------------+-------------------+----------------------+
-| ff_highcap_hot | 4                 | 7.41              | 6.404                |
+| ff_highcap_hot | 5                 | 7.683             | 4.109                |
 +----------------+-------------------+-------------------+----------------------+
 
 FIA levels
@@ -172,33 +172,33 @@ FIA levels
 +================+=============================+==============================+======================+=======================+
 | limit          | at least -0.3               | at most 0.3                  | at least 0           | at most 0.4           |
 +----------------+-----------------------------+------------------------------+----------------------+-----------------------+
-| ff_1v62_hot    | -0.06634                    | 0.005374                     | 0.03096              | 0.2122                |
+| ff_1v62_hot    | -0.05544                    | -0.3353                      | 0.03573              | 0.21                  |
 +----------------+-----------------------------+------------------------------+----------------------+-----------------------+
-| ss_1v98_cold   | -0.0332                     | 0.06538                      | 0.03174              | 0.2125                |
+| ss_1v98_cold   | -0.04439                    | -0.1605                      | 0.04569              | 0.2162                |
 +----------------+-----------------------------+------------------------------+----------------------+-----------------------+
-| ss_1v62_hot    | -0.05956                    | 0.01741                      | 0.03402              | 0.2133                |
+| ss_1v62_hot    | -0.04472                    | -0.273                       | 0.03927              | 0.2113                |
 +----------------+-----------------------------+------------------------------+----------------------+-----------------------+
-| ff_1v98_cold   | -0.03156                    | 0.03256                      | 0.02688              | 0.2137                |
+| ff_1v98_cold   | -0.05908                    | -0.2137                      | 0.04399              | 0.2165                |
 +----------------+-----------------------------+------------------------------+----------------------+-----------------------+
-| sf_1v62_cold   | -0.036                      | 0.06687                      | 0.03229              | 0.2106                |
+| sf_1v62_cold   | -0.06121                    | -0.1443                      | 0.0437               | 0.2131                |
 +----------------+-----------------------------+------------------------------+----------------------+-----------------------+
-| sf_1v62_hot    | -0.05537                    | 0.03493                      | 0.03228              | 0.211                 |
+| sf_1v62_hot    | -0.04887                    | -0.2667                      | 0.03982              | 0.2108                |
 +----------------+-----------------------------+------------------------------+----------------------+-----------------------+
-| sf_1v98_cold   | -0.02324                    | 0.04848                      | 0.03064              | 0.2121                |
+| sf_1v98_cold   | -0.05815                    | -0.1574                      | 0.04191              | 0.2158                |
 +----------------+-----------------------------+------------------------------+----------------------+-----------------------+
-| sf_1v98_hot    | -0.02991                    | 0.03925                      | 0.03085              | 0.2127                |
+| sf_1v98_hot    | -0.04849                    | -0.2597                      | 0.03911              | 0.2125                |
 +----------------+-----------------------------+------------------------------+----------------------+-----------------------+
-| fs_1v62_cold   | -0.06426                    | 0.03421                      | 0.03256              | 0.2137                |
+| fs_1v62_cold   | -0.04957                    | -0.186                       | 0.04468              | 0.2153                |
 +----------------+-----------------------------+------------------------------+----------------------+-----------------------+
-| fs_1v62_hot    | -0.1021                     | 0.002062                     | 0.03314              | 0.2121                |
+| fs_1v62_hot    | -0.05457                    | -0.3356                      | 0.03561              | 0.2111                |
 +----------------+-----------------------------+------------------------------+----------------------+-----------------------+
-| fs_1v98_cold   | -0.07223                    | 0.05883                      | 0.02925              | 0.2142                |
+| fs_1v98_cold   | -0.04723                    | -0.197                       | 0.04335              | 0.2172                |
 +----------------+-----------------------------+------------------------------+----------------------+-----------------------+
-| fs_1v98_hot    | -0.1103                     | -0.01486                     | 0.0298               | 0.2139                |
+| fs_1v98_hot    | -0.04787                    | -0.3411                      | 0.03479              | 0.2116                |
 +----------------+-----------------------------+------------------------------+----------------------+-----------------------+
-| ss_lowcap_cold | -0.04767                    | 0.05518                      | 0.03028              | 0.2124                |
+| ss_lowcap_cold | -0.05786                    | -0.1526                      | 0.04437              | 0.216                 |
 +----------------+-----------------------------+------------------------------+----------------------+-----------------------+
-| ff_highcap_hot | -0.08047                    | 0.02269                      | 0.0306               | 0.2126                |
+| ff_highcap_hot | -0.04955                    | -0.3465                      | 0.035                | 0.2119                |
 +----------------+-----------------------------+------------------------------+----------------------+-----------------------+
 
 Loop filter
@@ -209,33 +209,33 @@ Loop filter
 +================+========+========+========+========+
 | limit          |        |        |        |        |
 +----------------+--------+--------+--------+--------+
-| ff_1v62_hot    | 0.801  | 0.1375 | 0.4372 | 0.5625 |
+| ff_1v62_hot    | 0.8    | 0.137  | 0.4339 | 0.5696 |
 +----------------+--------+--------+--------+--------+
-| ss_1v98_cold   | 0.7986 | 0.1383 | 0.4402 | 0.5707 |
+| ss_1v98_cold   | 0.7979 | 0.1381 | 0.4317 | 0.5698 |
 +----------------+--------+--------+--------+--------+
-| ss_1v62_hot    | 0.799  | 0.1389 | 0.4369 | 0.5602 |
+| ss_1v62_hot    | 0.7979 | 0.1385 | 0.4346 | 0.5703 |
 +----------------+--------+--------+--------+--------+
-| ff_1v98_cold   | 0.801  | 0.1368 | 0.4368 | 0.5629 |
+| ff_1v98_cold   | 0.8014 | 0.1366 | 0.4321 | 0.5778 |
 +----------------+--------+--------+--------+--------+
-| sf_1v62_cold   | 0.8001 | 0.1379 | 0.4331 | 0.5633 |
+| sf_1v62_cold   | 0.7992 | 0.1375 | 0.4226 | 0.5728 |
 +----------------+--------+--------+--------+--------+
-| sf_1v62_hot    | 0.8    | 0.1381 | 0.4378 | 0.5678 |
+| sf_1v62_hot    | 0.799  | 0.1377 | 0.4356 | 0.5701 |
 +----------------+--------+--------+--------+--------+
-| sf_1v98_cold   | 0.7999 | 0.1377 | 0.4386 | 0.5669 |
+| sf_1v98_cold   | 0.7992 | 0.1372 | 0.4348 | 0.5675 |
 +----------------+--------+--------+--------+--------+
-| sf_1v98_hot    | 0.8001 | 0.1379 | 0.426  | 0.5675 |
+| sf_1v98_hot    | 0.7992 | 0.1373 | 0.4354 | 0.5706 |
 +----------------+--------+--------+--------+--------+
-| fs_1v62_cold   | 0.801  | 0.1375 | 0.4454 | 0.5619 |
+| fs_1v62_cold   | 0.7991 | 0.1377 | 0.4307 | 0.5802 |
 +----------------+--------+--------+--------+--------+
-| fs_1v62_hot    | 0.7997 | 0.1382 | 0.4384 | 0.5675 |
+| fs_1v62_hot    | 0.7988 | 0.1378 | 0.4345 | 0.5749 |
 +----------------+--------+--------+--------+--------+
-| fs_1v98_cold   | 0.8    | 0.1376 | 0.4381 | 0.5608 |
+| fs_1v98_cold   | 0.7989 | 0.1373 | 0.4342 | 0.5671 |
 +----------------+--------+--------+--------+--------+
-| fs_1v98_hot    | 0.7997 | 0.138  | 0.4344 | 0.564  |
+| fs_1v98_hot    | 0.8002 | 0.1378 | 0.4338 | 0.569  |
 +----------------+--------+--------+--------+--------+
-| ss_lowcap_cold | 0.8009 | 0.137  | 0.4362 | 0.5616 |
+| ss_lowcap_cold | 0.7997 | 0.1366 | 0.4262 | 0.5704 |
 +----------------+--------+--------+--------+--------+
-| ff_highcap_hot | 0.799  | 0.1388 | 0.4395 | 0.5616 |
+| ff_highcap_hot | 0.7995 | 0.1385 | 0.4365 | 0.5679 |
 +----------------+--------+--------+--------+--------+
 
 Buffer
@@ -246,31 +246,31 @@ Buffer
 +================+========================+===================+==================+
 | limit          | at least 0.9           | at least 60       |                  |
 +----------------+------------------------+-------------------+------------------+
-| ff_1v62_hot    | 0.9953                 | 68.12             | 18.71            |
+| ff_1v62_hot    | 0.9955                 | 62.43             | 25.51            |
 +----------------+------------------------+-------------------+------------------+
-| ss_1v98_cold   | 0.9973                 | 73.11             | 34.13            |
+| ss_1v98_cold   | 0.9973                 | 69.16             | 46.97            |
 +----------------+------------------------+-------------------+------------------+
-| ss_1v62_hot    | 0.9957                 | 69.88             | 14.38            |
+| ss_1v62_hot    | 0.9959                 | 64.71             | 19.88            |
 +----------------+------------------------+-------------------+------------------+
-| ff_1v98_cold   | 0.997                  | 71.02             | 41.71            |
+| ff_1v98_cold   | 0.9969                 | 66.57             | 57.81            |
 +----------------+------------------------+-------------------+------------------+
-| sf_1v62_cold   | 0.995                  | 66.14             | 12.11            |
+| sf_1v62_cold   | 0.9877                 | 62.6              | 16.76            |
 +----------------+------------------------+-------------------+------------------+
-| sf_1v62_hot    | 0.9961                 | 68.71             | 14.38            |
+| sf_1v62_hot    | 0.9962                 | 63.26             | 19.75            |
 +----------------+------------------------+-------------------+------------------+
-| sf_1v98_cold   | 0.9975                 | 71.9              | 33.86            |
+| sf_1v98_cold   | 0.9974                 | 68.05             | 46.73            |
 +----------------+------------------------+-------------------+------------------+
-| sf_1v98_hot    | 0.9913                 | 73.57             | 30.96            |
+| sf_1v98_hot    | 0.9927                 | 68.31             | 42.25            |
 +----------------+------------------------+-------------------+------------------+
-| fs_1v62_cold   | 0.9976                 | 67.53             | 16.89            |
+| fs_1v62_cold   | 0.9956                 | 65.29             | 23.51            |
 +----------------+------------------------+-------------------+------------------+
-| fs_1v62_hot    | 0.9945                 | 69.45             | 18.71            |
+| fs_1v62_hot    | 0.995                  | 64.1              | 25.68            |
 +----------------+------------------------+-------------------+------------------+
-| fs_1v98_cold   | 0.9968                 | 72.36             | 41.86            |
+| fs_1v98_cold   | 0.9967                 | 67.83             | 57.89            |
 +----------------+------------------------+-------------------+------------------+
-| fs_1v98_hot    | 0.9586                 | 74.35             | 37.41            |
+| fs_1v98_hot    | 0.9825                 | 68.51             | 50.98            |
 +----------------+------------------------+-------------------+------------------+
-| ss_lowcap_cold | 0.9969                 | 65.39             | 12.79            |
+| ss_lowcap_cold | 0.9932                 | 63.15             | 17.79            |
 +----------------+------------------------+-------------------+------------------+
-| ff_highcap_hot | 0.9837                 | 74.77             | 38.23            |
+| ff_highcap_hot | 0.9892                 | 68.9              | 52.19            |
 +----------------+------------------------+-------------------+------------------+

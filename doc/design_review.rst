@@ -202,3 +202,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - major
      - Reset holds track low and leaves the logic at clock 47.
      - ``power_up`` rows.
+   * - 39
+     - The FIA's shift plate fell after its pair started, costing 11.8 % of trimmed gain at ff, 1.62 V, 105 C with the core's wiring.
+     - major
+     - The plate's inverter takes reset_on_b, falling before amplify_on.
+     - ``fia_gain_trimmed`` at ``ff_1v62_hot``.

@@ -197,3 +197,6 @@ A narrow output reset left the outputs apart at ss, -40 C with mismatch
 
 A reservoir drawn at twice its area does not stop this FIA's quench
    On the 48/0.2 um design a fault that doubled the reservoir raised the gain by 15 to 20 % and lowered the quench figures (0.3 % at ff, 105 C against 2.5 %), because the extra charge settles the output further through the pfets' output conductance. The layout fault on the quench draws the input nfet fingers a tenth of their width instead, which starves the pair (10.3 % at ff, 105 C on that design, extracted).
+
+The shift plate fell after the pair turned on, and the gain after trim fell 11.8 % at ff, 1.62 V and 105 C
+   The locked corners pair fast devices with 1.98 V only, so no row ran the trim at ff, 1.62 V and 105 C. There the ``fia_trim`` bench gave 7.929 at code 4 at 27 C and 7.216 at the corner, 9.0 % lower, and with the core's wire estimates on the phase gates' outputs, the top plates and the FIA's outputs, 7.904 and 6.970, 11.8 % lower (8.7 % at 1.8 V, 7.7 % at tt, 1.62 V and 105 C). The shift plate was driven from the reset gate's delayed complement, two slow stages after the reset opened, so it fell 1.9 to 3.9 ns after amplify_on rose at 105 C. Until it fell, the outputs sat near vcm and the pfets' sources only 0.1 to 0.15 V above them, in triode, and the reservoir spent its first charge at little gain: 4 ns into the pass at ff, 1.62 V and 105 C the reservoir top had fallen from 1.40 to 1.05 V and the output held 4.1 of its final 16.8 mV. The fast pair spends most there, and the slow gates at 1.62 V delay the plate most, which is why that crossing was worst. The shift inverter now takes reset_on_b, so the plate is halfway down 0.9 to 1.7 ns into the pass, 0.2 to 0.6 ns before amplify_on is halfway up (extracted, at tt, ss and ff from -40 to 105 C), and the FIA has no reset_late_b pin. The outputs' common mode at the end of the pass is unchanged (0.437 V at ff and 27 C, 0.417 V at ss and -40 C), so the shift still reaches the outputs whole. With the core's wire estimates, extracted, the gain after trim now moves at most 6.21 % over the 27 crossings of 1.62, 1.8 and 1.98 V with -40, 27 and 105 C at tt, ss and ff, worst at ss, 1.98 V and -40 C, where the plate's timing never mattered; 3.77 % at ff, 1.62 V and 105 C (3.87 and 3.88 % on two mismatch samples) and 2.03 % at tt, 1.62 V and 105 C. The quench figures moved from 10.4 to 19.3 % and 4.5 to 7.8 % to 9.8 to 19.3 % and 4.3 to 7.7 % (``fia_gain`` at the quench rows' corners and temperatures, ``signoff sim`` before and after).

@@ -83,7 +83,7 @@ Mismatch runs with fixed seeds. The held-residue drift, the fine codes and the l
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench once at fourteen crossings of the ranges that the locked corners leave out, and writes every figure to `doc/crossings.rst`. Two blocks failed there and were mended. The CDAC missed 13-bit settling at fs (slow nfets, fast pfets), 1.62 V and -40 C, because its narrow fine vcm switches held a kicked plate too weakly; they are now 2 um, and the case is the row `cdac_settle_crossing` of `signoff/residue.toml`. The buffer's gain fell to 0.63 at fs, 1.98 V and 105 C, because its follower went into triode with a bias current that fell where the pfets are fast; the bias now comes from a supply-referenced pfet through a mirror, which gives a gain of 0.959 or more and a phase margin of 65 degrees or more at every crossing, extracted, and that crossing is a corner of `signoff/residue.toml`. The crossings were run on the FIA, buffer and loop filter before the FIA's quench and the 40 MHz read, and have not been run again since. Nothing else missed its budget then: the FIA's reservoir bottom stays above -0.11 V and its pfet sources at most 0.07 V above their well, the FIA's gain after trim moves by at most 6.7 %, the comparator's weight stays within 0.56 to 0.71 with 0.5 mV decisions within 1.8 ns, and the loop filter's coefficients move by at most a few percent.
+`make crossings` runs each block's shortest bench once at fourteen crossings of the ranges that the locked corners leave out, and writes every figure to `doc/crossings.rst`. Two blocks failed there and were mended. The CDAC missed 13-bit settling at fs (slow nfets, fast pfets), 1.62 V and -40 C, because its narrow fine vcm switches held a kicked plate too weakly; they are now 2 um, and the case is the row `cdac_settle_crossing` of `signoff/residue.toml`. The buffer's gain fell to 0.63 at fs, 1.98 V and 105 C, because its follower went into triode with a bias current that fell where the pfets are fast; the bias now comes from a supply-referenced pfet through a mirror, and that crossing is a corner of `signoff/residue.toml`. The FIA's gain after trim fell 11.8 % at ff, 1.62 V and 105 C with the core's wire load, which the table, run before the FIA's quench, did not show; its shift plate now falls before the pair turns on, and that crossing is the corner `ff_1v62_hot` of `signoff/residue.toml` with the row `fia_gain_trimmed_fast_low_supply`. The table was last written by `make crossings` on the tree of 2639635, with the drawn cells extracted, and nothing missed its budget: the FIA's gain after trim moves by at most 6.2 % (ss, 1.98 V, -40 C), its reservoir bottom stays above -0.07 V and its pfet sources below their well, the buffer's gain is 0.98 or more with 62 degrees of phase margin or more, the comparator's weight stays within 0.58 to 0.76 with 0.5 mV decisions within 1.8 ns, and the loop filter's coefficients spread by at most 3.3 % across the crossings (a2, 0.423 to 0.437).
 
 ### Run time
 

@@ -42,7 +42,7 @@ Drive the input through at most 500 ohm: each sampling charges 32 unit capacitor
 
 ### Trimming the FIA
 
-The FIA's gain sets the loop gain, so trim it once at 27 C and 1.8 V. Choose the trim code whose FIA gain into the loop filter is nearest 8. In the benches that search is a bisection over the eight codes on the FIA and loop-filter bench, at 27 C and 1.8 V for the corner's process and at the clock you run, and the code is then held at every temperature and supply. Each code moves the gain by about 3 %; tt trims at code 4, and every process corner (tt, ss, ff, sf, fs) reaches 8 within 2.5 % inside the trim's range. After that one trim the gain stays within 8 % of its 27 C value over supply and temperature.
+The FIA's gain sets the loop gain, so trim it once at 27 C and 1.8 V. Choose the trim code whose FIA gain into the loop filter is nearest 8. In the benches that search is a bisection over the eight codes on the FIA and loop-filter bench, at 27 C and 1.8 V for the corner's process and at the clock you run, and the code is then held at every temperature and supply. Each code moves the gain by about 3 %; tt trims at code 4, and every process corner (tt, ss, ff, sf, fs) reaches 8 within 2.5 % inside the trim's range. After that one trim the gain stays within 6.3 % of its 27 C value at every crossing of 1.62, 1.8 and 1.98 V with -40, 27 and 105 C on tt, ss and ff devices, against the specification's 8 %. It moves most at ss, 1.98 V and -40 C (6.2 %), and 3.8 % at ff, 1.62 V and 105 C (`signoff sim` of `fia_trim` on the tree of 2639635, extracted FIA and loop filter with the core's wire load).
 
 The FIA quenches: its pair runs from a reservoir of 1.11 pF plus the trim's 78, 150 and 300 fF, and its current falls as the reservoir empties, so most of its gain is reached early in the pass. It does not stop entirely, because a pair in weak inversion keeps a current that falls only as one over time, so the gain still depends on the pass length: see the curve of gain against pass length below, and trim at the clock you run. The comparator's offset is not trimmed: it is quoted below before trim, and it only moves the code's offset, not its linearity.
 
