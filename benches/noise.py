@@ -82,7 +82,7 @@ Vsense_p outp out_level 0
 Vsense_n outn out_level 0
 Hsense sense 0 vsense_p 1k
 Hsense_n sense_n 0 vsense_n 1k
-Xdut inp inn outp outn von voff von voff voff von von bias trim2 trim1 trim0 vrefp vrefn vcm vdd 0 maazo_fia
+Xdut inp inn outp outn von voff von voff voff von bias trim2 trim1 trim0 vrefp vrefn vcm vdd 0 maazo_fia
 
 .control
 op
