@@ -170,10 +170,11 @@ def expected_code(decisions):
 
     accumulator = 0
     for sample in range(8):
-        start = converter_deck.RESET_CLOCKS + converter_deck.RELEASE_CLOCKS + 50 * sample
+        # Count edges in clocks: a period of 1 makes clock_start a clock number
+        start = converter_deck.clock_start(0, sample, 1)
         coarse = bits(start + 6, 5)
         for fine in range(4):
-            estimate = 16 * coarse + bits(start + 11 + 9 * fine, 6)
+            estimate = 16 * coarse + bits(start + converter_deck.fine_clock(fine, 0), 6)
             accumulator += weights.WEIGHTS[4 * sample + fine] * estimate
     return weights.code_from_accumulator(accumulator)
 
